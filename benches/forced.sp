@@ -74,6 +74,9 @@ else
     let k = k + 1
   end
 end
-shell python3 $ROOT/scripts/cpu_seconds.py
+
+* run cost, read by benches/forced_bench.py
+rusage traniter
+rusage trantime
 .endc
 .end

@@ -70,6 +70,9 @@ echo "code_p045 = $&code_p045"
 echo "code_p090 = $&code_p090"
 echo "line_error_lsb = $&line_error_lsb"
 echo "offset_mv = $&offset_mv"
-shell python3 $ROOT/scripts/cpu_seconds.py
+
+* run cost, read by the post script
+rusage traniter
+rusage trantime
 .endc
 .end

@@ -47,6 +47,9 @@ let total_uw = vdd_uw + vrefp_uw
 echo "vdd_uw = $&vdd_uw"
 echo "vrefp_uw = $&vrefp_uw"
 echo "total_uw = $&total_uw"
-shell python3 $ROOT/scripts/cpu_seconds.py
+
+* run cost, read by the post script
+rusage traniter
+rusage trantime
 .endc
 .end

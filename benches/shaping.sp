@@ -43,6 +43,30 @@ while k < 12
   let k = k + 1
 end
 
+* alpha from the shares of conversions 2 to 11: before the share (end of cycle 24) the top
+* plates hold the residue, and after it (cycle 27) Vint - Vres has fallen by alpha
+let sum_xy = 0
+let sum_xx = 0
+let k = 2
+while k < 12
+  let start = 171.875e-9 + k*500e-9
+  let t = start + 24.9*15.625e-9
+  meas tran int_p find v(xadc.xcore.int_p) at=$&t
+  meas tran int_n find v(xadc.xcore.int_n) at=$&t
+  meas tran top_p find v(xadc.xcore.top_p) at=$&t
+  meas tran top_n find v(xadc.xcore.top_n) at=$&t
+  let residue = top_p - top_n
+  let before = int_p - int_n - residue
+  let t = start + 27.5*15.625e-9
+  meas tran int_p find v(xadc.xcore.int_p) at=$&t
+  meas tran int_n find v(xadc.xcore.int_n) at=$&t
+  let after = int_p - int_n - residue
+  let sum_xy = sum_xy + before*after
+  let sum_xx = sum_xx + before*before
+  let k = k + 1
+end
+let loop_alpha = floor(1e5*sum_xy/sum_xx + 0.5)/1e5
+
 * line through the -0.9 V and 0.9 V codes, and the mean of conversions 4 to 11
 let slope = (codes[1] - codes[0])/1.8
 let intercept = (codes[1] + codes[0])/2
@@ -88,6 +112,10 @@ echo "mean_code = $&mean_code"
 echo "mean_error_lsb = $&mean_error_lsb"
 echo "integrator_peak_mv = $&integrator_peak_mv"
 echo "integrator_cm_offset_mv = $&integrator_cm_offset_mv"
-shell python3 $ROOT/scripts/cpu_seconds.py
+echo "loop_alpha = $&loop_alpha"
+
+* run cost, read by the post script
+rusage traniter
+rusage trantime
 .endc
 .end

@@ -58,6 +58,9 @@ let code_shift_lsb = abs(codes[0] - codes[2])
 echo "first_code = $&first_code"
 echo "third_code = $&third_code"
 echo "code_shift_lsb = $&code_shift_lsb"
-shell python3 $ROOT/scripts/cpu_seconds.py
+
+* run cost, read by the post script
+rusage traniter
+rusage trantime
 .endc
 .end

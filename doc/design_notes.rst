@@ -66,6 +66,15 @@ about 250 PSP devices (100 in the two DACs, 56 in the sampling switches, 54 in t
 time points each for the clock's two 100 ps edges, so the clock alone accounts for an estimated
 40% of the points, and the sampling and integrator switches hold 110 of the devices.
 
+**CPU seconds were no measure of run cost.** The rows held each testbench to 180 CPU seconds,
+but the same run took 118 to 265 s from one CI run to another with the machine's load, so a
+pending row could fail CI on a quiet machine and a met one on a busy machine. Fix: each
+testbench prints ngspice's transient iteration count (``rusage traniter``), which is the same on
+every machine for one deck, corner and sample, and the rows hold it to 42,000 iterations, 3
+CPU-minutes at 4.2 ms an iteration, the slowest rate seen when the rows were set. At tt on
+2026-12-20, plain took 44,551 iterations, forced 46,670 for both runs, shaping 102,742, power
+68,162 and start-up 27,806.
+
 **The operating point failed.** Every whole-converter deck reported failed gmin and source
 stepping, because the top plates and integrator nodes float. Fix: the decks start from empty
 capacitors (``uic``) with the supply, reference and common mode ramping in 10 ns while reset is

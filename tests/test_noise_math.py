@@ -5,46 +5,36 @@ import os
 import sys
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 
 import noise_math  # noqa: E402
 
-NETLIST = """* cells
-.subckt cdac top up1 down1 vrefp vrefn vdd vss
-xc1 top b1 cap_cmim w=1.14u l=1.14u
-xc2 top b2 cap_cmim w=1.14u l=1.14u   ; second unit
-xcb other b3 cap_cmim w=10u l=10u
-.ends cdac
-.subckt integrator top_p top_n int_p int_n share clear vdd vss
-xcint1 int_p vss cap_cmim w=20u l=10u
-xcint2 int_n vss cap_cmim w=20u l=10u
-xboost boost int_p cap_cmim w=5u l=5u
-.ends integrator
-"""
 TOP = 1.0914816e-12
 
 
 class Capacitance(unittest.TestCase):
-    def test_unit_value(self):
-        print("noise_math: a 1.14 um unit is 2.13 fF, 10% less area at bcs")
-        self.assertAlmostEqual(noise_math.mim_capacitance(1.14, 1.14), 2.1318e-15, delta=1e-19)
-        self.assertAlmostEqual(noise_math.mim_capacitance(1.14, 1.14, "bcs"), 0.9 * 2.1318e-15, delta=1e-19)
+    def test_known_step(self):
+        print("noise_math: 10 fC that lift a node by 9.162 mV give 1.0915 pF")
+        self.assertAlmostEqual(noise_math.step_capacitance(10e-15, 0.6, 0.6 + 10e-15 / TOP), TOP, delta=1e-18)
 
-    def test_netlist_sum(self):
-        print("noise_math: capacitors on a node, others left out")
-        self.assertAlmostEqual(noise_math.capacitance_on(NETLIST, "cdac", "top"), 2 * 2.1318e-15, delta=1e-19)
-        expected = noise_math.mim_capacitance(20, 10) + noise_math.mim_capacitance(5, 5)
-        self.assertAlmostEqual(noise_math.capacitance_on(NETLIST, "integrator", "int_p"), expected, delta=1e-19)
+    def test_factor_of_two(self):
+        print("noise_math: twice the charge for the same step is twice the capacitance")
+        single = noise_math.step_capacitance(10e-15, 0.6, 0.61)
+        self.assertAlmostEqual(noise_math.step_capacitance(20e-15, 0.6, 0.61) / single, 2.0, places=9)
 
-    def test_missing_or_garbled_fails(self):
-        print("noise_math: a missing subcircuit, node or size fails")
+    def test_swapped_readings_fail(self):
+        print("noise_math: before and after swapped give a negative step, which fails")
         with self.assertRaises(ValueError):
-            noise_math.capacitance_on(NETLIST, "comparator", "inp")
+            noise_math.step_capacitance(10e-15, 0.61, 0.6)
+
+    def test_missing_step_fails(self):
+        print("noise_math: no step or an unread value fails")
         with self.assertRaises(ValueError):
-            noise_math.capacitance_on(NETLIST, "cdac", "nowhere")
-        garbled = NETLIST.replace("xc2 top b2 cap_cmim w=1.14u l=1.14u", "xc2 top b2 cap_cmim w=1.14u")
+            noise_math.step_capacitance(10e-15, 0.6, 0.6)
         with self.assertRaises(ValueError):
-            noise_math.capacitance_on(garbled, "cdac", "top")
+            noise_math.step_capacitance(10e-15, float("nan"), 0.6)
+        with self.assertRaises(ValueError):
+            noise_math.step_capacitance(0, 0.6, 0.61)
 
 
 class SampledTerms(unittest.TestCase):

@@ -9,6 +9,7 @@ sample, forces each code against its level one LSB below and above.
 import sys
 
 from command_bench import corner, prepare, readings, run, simulate
+from run_cost import transient_iterations, transient_seconds
 
 DECK = "benches/forced.sp"
 TESTER_CODES = (64, 256, 448)
@@ -53,14 +54,16 @@ def main():
         deck = handle.read()
 
     # plain run for the line
-    line = readings(simulate("line", prepare(deck, root, header, netlist, {"forced": 0, "tstop": "1140n"}), folder))
+    line_log = simulate("line", prepare(deck, root, header, netlist, {"forced": 0, "tstop": "1140n"}), folder)
+    line = readings(line_log)
     code_low, code_high = line["line_code_0"], line["line_code_1"]
     inputs = levels(code_low, code_high)
 
     # forced run at the six levels
     parameters = {"forced": 1, "tstop": "3140n"}
     parameters.update({f"level{index}": f"{value:.6f}" for index, value in enumerate(inputs)})
-    forced = readings(simulate("forced", prepare(deck, root, header, netlist, parameters), folder))
+    forced_log = simulate("forced", prepare(deck, root, header, netlist, parameters), folder)
+    forced = readings(forced_log)
     decisions = [forced[f"decision_{index}"] for index in range(len(EXPECTED))]
     offsets = [forced[f"cm_offset_{index}"] for index in range(len(EXPECTED))]
 
@@ -70,7 +73,10 @@ def main():
         print(f"level_{index}_mv = {1000 * value:.3f}")
     print(f"correct_decisions = {correct_decisions(decisions)}")
     print(f"forced_cm_offset_mv = {worst(offsets):.3f}")
-    print(f"cpu_s = {line['cpu_s'] + forced['cpu_s']:.2f}")
+    iterations = transient_iterations(line_log) + transient_iterations(forced_log)
+    seconds = transient_seconds(line_log) + transient_seconds(forced_log)
+    print(f"tran_iterations = {iterations}")
+    print(f"forced_bench: both transients took {seconds:.1f} s on this machine (information only)")
     return 0
 
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""In-band noise testbench: kT/C terms from the netlist, the comparator from .noise.
+"""In-band noise testbench: kT/C terms from measured capacitances, the comparator from .noise.
 
 The figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
-a transient, so each sampled term is kT/C of the capacitances in the netlist and the comparator
-term is its .noise density at the integration-phase bias, integrated over 1/(2 T_int).
+a transient, so each sampled term is kT/C of node capacitances that charge steps measure on the
+netlist under test, and the comparator term is its .noise density at the integration-phase
+bias, integrated over 1/(2 T_int).
 """
 
 import os
@@ -20,13 +21,14 @@ OVERSAMPLING = 8
 def main():
     root, header, netlist_path, folder = corner()
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    capacitor_corner = os.environ.get("SIGNOFF_CAP", "typ")
-    with open(netlist_path, encoding="ascii") as handle:
-        netlist = handle.read()
 
-    # capacitances of one side
-    top = noise_math.capacitance_on(netlist, "cdac", "top", capacitor_corner)
-    integrator = noise_math.capacitance_on(netlist, "integrator", "int_p", capacitor_corner)
+    # node capacitances of one side from charge steps
+    with open("benches/noise_capacitance.sp", encoding="ascii") as handle:
+        deck = handle.read()
+    steps = readings(simulate("capacitance", prepare(deck, root, header, netlist_path, {}), folder))
+    top = noise_math.step_capacitance(steps["top_charge_fc"] * 1e-15, steps["top_before"], steps["top_after"])
+    integrator = noise_math.step_capacitance(steps["integrator_charge_fc"] * 1e-15, steps["int_before"],
+                                             steps["int_after"])
     alpha = noise_math.leak(top, integrator)
     print(f"noise: top plate {top * 1e12:.4f} pF, integrator {integrator * 1e12:.4f} pF, alpha {alpha:.4f}")
 
@@ -55,6 +57,8 @@ def main():
     inband = noise_math.total(sampling, integrating, comparing)
 
     print("noise: every figure below is an estimate from capacitances and a held-bias .noise")
+    print(f"top_plate_pf = {top * 1e12:.4f}")
+    print(f"integrator_pf = {integrator * 1e12:.4f}")
     print(f"integration_ns = {integration_time * 1e9:.4f}")
     print(f"gain_ratio = {gain_ratio:.4f}")
     print(f"comparator_decision_uvrms = {decision * 1e6:.2f}")

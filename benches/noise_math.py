@@ -1,58 +1,26 @@
 """In-band input-referred noise of HEARS from capacitances, loop gains and a .noise density.
 
 Every figure is an estimate: ngspice has no periodic noise analysis, so the sampled kT/C terms
-come from the capacitances and the comparator term from a .noise density held at the
-comparator's integration-phase bias.
+come from node capacitances measured by charge steps and the comparator term from a .noise
+density held at the comparator's integration-phase bias.
 """
 
 import math
-import re
 
 import numpy
 
 BOLTZMANN = 1.380649e-23
-MIM_AREA_F_PER_UM2 = 1.5e-15
-MIM_PERIMETER_F_PER_UM = 40e-18
-MIM_AREA_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-
-INSTANCE = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.IGNORECASE)
-SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)u\b", re.IGNORECASE)
 
 
-def mim_capacitance(width_um, length_um, corner="typ"):
-    """cap_cmim value: area term, scaled by the capacitor corner, plus the perimeter term."""
-    if width_um <= 0 or length_um <= 0:
-        raise ValueError(f"capacitor of {width_um} um by {length_um} um")
-    scale = MIM_AREA_SCALE[corner]
-    area = width_um * length_um * MIM_AREA_F_PER_UM2 * scale
-    perimeter = 2 * (width_um + length_um) * MIM_PERIMETER_F_PER_UM * scale
-    return area + perimeter
-
-
-def subcircuit(text, name):
-    """The body of one .subckt of a netlist."""
-    match = re.search(rf"^\.subckt\s+{name}\b.*?$(.*?)^\.ends\b", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ValueError(f"no subcircuit {name}")
-    return match.group(1)
-
-
-def capacitance_on(text, name, node, corner="typ"):
-    """Sum of the cap_cmim instances of a subcircuit that have a plate on node."""
-    total = 0.0
-    count = 0
-    for line in subcircuit(text, name).splitlines():
-        match = INSTANCE.match(line.split(";")[0])
-        if not match or node not in (match.group(2), match.group(3)):
-            continue
-        sizes = dict((key.lower(), float(value)) for key, value in SIZE.findall(match.group(4)))
-        if set(sizes) != {"w", "l"}:
-            raise ValueError(f"unreadable capacitor size: {line.strip()}")
-        total += mim_capacitance(sizes["w"], sizes["l"], corner)
-        count += 1
-    if count == 0:
-        raise ValueError(f"no cap_cmim on {node} in {name}")
-    return total
+def step_capacitance(charge, before, after):
+    """Capacitance of a node from the voltage step that a known charge gave it."""
+    step = after - before
+    if not (math.isfinite(step) and math.isfinite(charge)) or charge == 0 or step == 0:
+        raise ValueError(f"charge {charge} C, step {step} V")
+    capacitance = charge / step
+    if not capacitance > 0:
+        raise ValueError(f"{charge} C moved the node by {step} V, which is no capacitance")
+    return capacitance
 
 
 def sampling_noise(top, temperature_c, oversampling):

@@ -110,8 +110,8 @@ least 2 cycles while the bootstrap capacitors charge, then track with the integr
 |---|---|
 | `circuits/` | the four blocks (`bootstrap_switch`, `cdac`, `comparator`, `integrator`) and the levels `shaping_loop` and `hears_core`; `cdac.spice` is written by `scripts/make_cdac.py` |
 | `rtl/` | `hears_control.sv`, the controller, and `hears_cosim.sv`, its wrapper for d_cosim |
-| `benches/` | ngspice testbenches, the controller harness and the common sources |
-| `scripts/` | the forced and noise testbenches, which run decks through a corner header, and their calculations |
+| `benches/` | ngspice testbenches, the command testbenches (`forced_bench.py`, `noise_bench.py`) with their calculations, the run-cost reading, the controller harness and the common sources |
+| `scripts/` | generators and set-up |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | unit tests and the controller test |
 | `doc/` | the design review and the design notes |
