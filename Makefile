@@ -5,8 +5,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hears.toml
 RTL := rtl/hears_control.sv rtl/hears_cosim.sv
 COSIM := build/rtl/hears_cosim.vvp
+CROSSING_CONFIG := benches/crossings.toml
+CROSSINGS := ss_cold_high,ff_hot_low,sf_low,fs_low,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES ?= comparator plain noise stress
 
-.PHONY: all deps rtl generated sim test unit rtl-test clean
+.PHONY: all deps rtl generated sim crossings test unit rtl-test clean
 
 all: rtl
 
@@ -30,11 +33,21 @@ generated: deps
 	@mkdir -p build/generated
 	$(PYTHON) scripts/make_cdac.py --out build/generated/cdac.spice
 	cmp build/generated/cdac.spice circuits/cdac.spice
+	$(PYTHON) scripts/make_stress_deck.py --out build/generated/stress.sp
+	cmp build/generated/stress.sp benches/stress.sp
 
 # a few conversions at the typical corner
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) plain --corner tt --samples 0 --out build/sim
-	@grep -h -E '^(code_|line_error_lsb|offset_mv|cpu_s)' build/sim/spec/plain/tt/run.log
+	@grep -h -E '^(code_|line_error_lsb|offset_mv|tran_iterations)' build/sim/spec/plain/tt/run.log
+
+# block testbenches at the crossed corners, outside CI
+# Clear the old runs first and write the report even when signoff sim fails, so that a run
+# that crashed or never started shows as a failure rather than as an old figure.
+crossings: rtl
+	rm -rf build/crossings
+	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+	$(PYTHON) scripts/crossings_report.py --config $(CROSSING_CONFIG) --runs build/crossings $(CROSSING_BENCHES)
 
 test: unit rtl-test generated
 

@@ -39,14 +39,14 @@ xrstn rst latp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; same as xsetn
 xrstp rst latp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; same as xsetp
 
 * hold decision
-xqn1 q rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; single pull-down, minimum is fast enough
-xqn2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; same as xqn1
-xqp1 qm rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2         ; series pull-up, four times the NMOS
-xqp2 q qb qm vdd sg13_lv_pmos w=2u l=0.13u ng=2            ; same as xqp1
+* The latch is ratioed with no stacked devices. A NOR latch left its series node floating, and
+* each reset kicked it 0.2 V above vdd until the next decision.
+xqn1 q rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; reset pull-down, five times the strength of xqp2
+xqn2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; latch inverter
+xqp2 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1         ; weak latch pull-up, loses to xqn1
 xqbn1 qb set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; same as xqn1
-xqbn2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; same as xqn1
-xqbp1 qbm set vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2       ; same as xqp1
-xqbp2 qb q qbm vdd sg13_lv_pmos w=2u l=0.13u ng=2          ; same as xqp1
+xqbn2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; same as xqn2
+xqbp2 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; same as xqp2
 
 * drive outputs
 xopn outp qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; drives a digital input of about 5 fF

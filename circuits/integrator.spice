@@ -52,6 +52,14 @@ xmbap bottom inner_b a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1         ; carries th
 xmbbn1 bottom inner stack_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; mirrors xmban1
 xmbbn2 stack_b inner b vss sg13_lv_nmos w=0.15u l=0.13u ng=1        ; mirrors xmban2
 xmbbp bottom inner_b b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1         ; mirrors xmbap
+
+* tie the bottom plate to the lower terminal when the two lie far apart
+* Start-up and forced mode join nodes up to 1.1 V apart. Linked to their midpoint, the plate
+* would lift the gate 1.77 V above the lower one, so these paths pull it to the lower terminal.
+xmxa1 bottom inner xa vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; link enable, minimum so that its channel charge barely kicks the plate
+xmxa2 xa b a vss sg13_lv_nmos w=1u l=0.5u ng=1                ; on once b lies 0.4 V above a and outpulls xmbap, 4 fF on each node
+xmxb1 bottom inner xb vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; mirrors xmxa1
+xmxb2 xb a b vss sg13_lv_nmos w=1u l=0.5u ng=1                ; mirrors xmxa2
 xmbo bottom ground vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1        ; minimum, slow enough for the gate to follow the plate down
 
 * recharge the top plate and pass it to the gate
@@ -71,7 +79,7 @@ xmd1s d1_n vdd vss vss sg13_lv_nmos w=0.15u l=3u ng=1     ; starving device, on-
 xmd1n on_d1n on d1_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; minimum, keeps Miller kick off the slow node
 xmd1p on_d1n on d1_p vdd sg13_lv_pmos w=0.15u l=0.13u ng=1   ; minimum, keeps Miller kick off the slow node
 xmd1r d1_p vss vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1     ; starving device, off-edge delay 0.4 to 1 ns
-xcd1 on_d1n vss cap_cmim w=1.14u l=1.14u                  ; minimum MIM load of the first tap
+xcd1 on_d1n vss cap_cmim w=1.14u l=1.15u                  ; smallest MIM that meets the 1.30 um2 minimum area, load of the first tap
 xmd2n on_d1 on_d1n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; minimum logic
 xmd2p on_d1 on_d1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; minimum logic, 2x for PMOS
 xmd3s d2_n vdd vss vss sg13_lv_nmos w=0.15u l=1u ng=1     ; starving device, second tap
@@ -91,9 +99,12 @@ xmiin inner inner_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1      ; minimum log
 xmiip inner inner_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1       ; minimum logic, 2x for PMOS
 
 * ground the bottom plate only while the link is open
-xmgr1 ground on_d1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1       ; minimum logic
+* The plate is grounded one gate after the link opens. Left floating until the first delay tap,
+* the plate was kicked below ground by the links' channel charge (0.2 V at ff_hot with a 6.3 fF
+* boost capacitor).
+xmgr1 ground on vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1          ; minimum logic
 xmgr2 ground inner vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1       ; minimum logic
-xmgrp1 ground_m on_d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; stacked NOR, 2x
+xmgrp1 ground_m on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1        ; stacked NOR, 2x
 xmgrp2 ground inner ground_m vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; stacked NOR, 2x
 
 * release the gate first and pull it down last

@@ -52,19 +52,16 @@ nodes with no DC path (boost-capacitor plates, stacked devices that are all off)
 badly conditioned. Fix: ``rshunt=1e12`` for every testbench. It draws 0.6 pA from a top plate
 at 0.6 V, 0.2 uV over a 406 ns hold.
 
-**Still open: every whole-converter testbench but start-up takes longer than 180 s.** In four CI
-runs of 2026-12-19, with Gear at ``reltol=2e-4``, ``rshunt=1e12`` and a 2 ns maximum step, plain
-took 188 to 265 s at the three corners, forced 195 to 277 s, shaping 372 to 608 s, power 243 to
-386 s and start-up 113 to 168 s, eight runs sharing the machine; the same testbench moved by up
-to 50% from one CI run to another with the machine's load. Start-up passes, but close enough to
-its limit that a slower or busier machine can miss it. The attempts so far were
-``xtrtol=7`` (1.45 times faster), fewer DAC driver transistors, the trapezoidal rule (dropped,
-see above), a 2 ns maximum step (7% faster), a start-up testbench shortened by 165 ns, and the
-shunt, after which the next run was 10 to 32% faster, a change within the run-to-run spread. The run is bound by
-about 250 PSP devices (100 in the two DACs, 56 in the sampling switches, 54 in the integrator,
-36 in the comparator) at a few thousand time points a microsecond. Idle cycles still cost 30
-time points each for the clock's two 100 ps edges, so the clock alone accounts for an estimated
-40% of the points, and the sampling and integrator switches hold 110 of the devices.
+**Still open: four whole-converter testbenches take more than 42,000 transient iterations.**
+At tt on 2026-12-20 plain took 44,551, forced 46,670 for its two runs, shaping 102,742 and power
+68,162; start-up took 27,806. The attempts that shortened the runs were ``xtrtol=7`` (1.45 times
+faster), fewer DAC driver transistors, a 2 ns maximum step (7% faster) and a start-up testbench
+shortened by 165 ns; the trapezoidal rule was faster but stopped the power run (see above). The
+run is bound by about 250 PSP devices (100 in the two DACs, 56 in the sampling switches, 54 in
+the integrator, 36 in the comparator) at a few thousand time points a microsecond. Idle cycles
+still cost 30 time points each for the clock's two 100 ps edges, so the clock alone accounts for
+an estimated 40% of the points. Shaping and power are long because their rows need 12 and 9
+conversions.
 
 **CPU seconds were no measure of run cost.** The rows held each testbench to 180 CPU seconds,
 but the same run took 118 to 265 s from one CI run to another with the machine's load, so a
@@ -150,15 +147,61 @@ bottom plate is linked symmetrically to both terminals.
 **Delay inverters kicked their own outputs to 1.9 V.** Fix: starved inverters with minimum
 switching devices.
 
-**Still open.** During the start-up share, with the integrator and a top plate 1 V apart, the
-share switch sees up to 1.77 V between gate and channel for 12 to 18 ns, and the start-up clear
-puts 1.76 V on the clear switch for 6 ns. Normal edges overshoot to 1.43 V for under 0.1 ns.
-The forced-mode connection of the integrator to the tracking top plates (cycles 0 to 3) joins
-nodes up to 0.5 V apart, so a smaller stress of the same kind is expected at every forced
-conversion. That case has not been simulated on its own.
+**The share and clear switches were overstressed at start-up and in forced mode.** During the
+start-up share, with the integrator and a top plate 1 V apart, the share switch saw up to 1.77 V
+between gate and channel for 12 to 18 ns, and the clear switch 1.76 V. Cause: the boost
+capacitor's bottom plate was linked to both terminals, so it settled near their midpoint and
+lifted the gate a full boost above it, half the gap too high for the lower terminal. Fix, in
+part: two cross-coupled NMOS paths (``xmxa2``, ``xmxb2``) tie the plate to whichever terminal
+lies more than about 0.4 V below the other, and the plate is grounded one gate after the link
+opens. The stress testbench's worst figure fell from about 1.7 V to 1.45 V at tt. The rest is
+open; see the device-stress section.
 
 **Its own switch subcircuit clashed with the sampling switch's name.** Both files defined
 ``bootstrap_switch`` with different ports. Fix: the integrator's cell is ``boosted_switch``.
+
+Device stress
+-------------
+
+The stress testbench runs the core without its controller from power-up through shaping and
+forced conversions and reports the highest voltage that any device holds for 0.1 ns (runs of
+2026-12-20 on the schematics). The scratch runs drove the integrator alone from 1.1 V and 0.1 V
+through 1.7 kohm, which reproduces the start-up and forced-mode cases in 30 s.
+
+**Attempt 1: the boost plate follows the lower terminal, with a smaller boost capacitor.** The
+cross-coupled paths alone left a window of about 0.4 V in which the plate still sat at the
+midpoint, so the boost capacitor was cut from 48 fF to 6.3 fF to make the gate gain only part
+of the plate's rise. The integrator alone fell from 1.68, 1.75 and 1.75 V to 1.29, 1.30 and
+1.40 V at tt, ss_cold and ff_hot. The ff_hot figure came from the next fault.
+
+**Attempt 2: the plate grounded one gate after the link opens.** With the small capacitor the
+channel charge of the NMOS links pulled the floating plate 0.2 V below ground for 0.4 ns, which
+put 1.40 V on the PMOS links. Grounding the plate from ``on`` instead of the first delay tap
+removed it: 1.28, 1.29 and 1.36 V.
+
+**Attempt 3: the comparator's output latch without stacked devices.** On the whole core the
+NOR latch's series node floated after each reset and was kicked 0.2 V above vdd until the next
+decision (1.41 V at tt). The latch is now ratioed, with reset and set pull-downs that are five
+times the strength of its pull-ups. With attempts 1 to 3 the core met 1.32 V at tt (1.305 V)
+and ss_cold (1.244 V).
+
+**The small boost capacitor broke forced mode at ss_cold.** With 6.3 fF the switches' gates
+rose 0.875 V above the plate at ss_cold instead of 1.05 V. The forced-mode clear then left
+3.8 mV across the integrator after its three cycles, and the common mode of the conversion that
+starts 100 mV low recovered only to -18 mV. The converter answered 4 of 6 forced decisions at
+ss_cold and its shaping common mode read -7.0 mV. Fix: the 48 fF capacitor is back, with the
+cross-coupled paths and the early grounding kept, which gives 6 of 6 and -4.47 mV at ss_cold.
+
+**Still open.** With the 48 fF capacitor the core reads 1.455, 1.451 and 1.566 V at tt,
+ss_cold and ff_hot. The worst terms are the gate-to-well voltage of ``xmzp`` while it is off,
+whose well is the boosted plate and whose source follows a terminal below 0.3 V at start-up,
+and the gate-to-source voltage of the switches in the 0.4 V window. At ff_hot the comparator's
+latch nodes also sit 0.1 V above vdd for about 1 ns after each clock edge, the DAC's low-bit
+bottom plates dip 0.09 V below ground when the input steps, and most logic nodes of the
+integrator overshoot the rails by 5 to 15 mV for more than 0.1 ns, so at 1.32 V supply almost
+every gate sees slightly more than 1.32 V. The next step is to keep the small capacitor and
+give the switches more time instead: a longer forced-mode share and clear, and a third share
+cycle in shaping mode, which is a controller change.
 
 Controller test
 ---------------

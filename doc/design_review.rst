@@ -76,8 +76,9 @@ that covers it. Severity is one of: blocks the design, costs a row, costs margin
    * - 9
      - About 28 whole-converter runs at 5 minutes each fill CI's 240 core-minutes.
      - costs margin
-     - Every whole-converter testbench prints its CPU seconds and is held to 3 minutes.
-     - project rows ``*_cpu``; CI wall time. Not met: see the pending list
+     - Every whole-converter testbench prints its run cost and is held to 3 CPU-minutes, now
+       counted in transient iterations (row 13).
+     - project rows ``*_iterations``; CI wall time. Not met: see the pending list
    * - 10
      - DAC mismatch of 0.88% a unit fails the 66 dB row about one time in eight at low tone
        frequencies.
@@ -104,3 +105,81 @@ that covers it. Severity is one of: blocks the design, costs a row, costs margin
        corner, with switch, DAC and comparator connected and the real hold time, in place of a
        constant pedestal. The sampling switch alone bows by 0.015 mV (scratch run, tt).
      - pending: the model is not built yet
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as at a design review: its netlists, testbenches, pending list, a
+clean-clone CI run and the shaping testbench's waveforms at tt. The plan was then updated and
+read again by one reviewer, whose cases continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Run cost was held in CPU seconds. On a quiet machine plain took 118 to 141 s and forced
+       160 s, so their pending rows had nothing failing under them and CI ended SIGNOFF FAIL; on
+       a busy machine the met start-up row could fail instead.
+     - costs CI
+     - Each whole-converter testbench prints ngspice's transient iteration count, held to
+       42,000 (3 CPU-minutes at the slowest rate seen). CPU seconds are printed as information.
+     - project rows ``plain_iterations``, ``forced_iterations``, ``shaping_iterations``,
+       ``startup_iterations``, ``power_iterations``; tests of the count reading
+   * - 14
+     - Device stress was left open: 1.77 V on the share switch for 12 to 18 ns and 1.76 V on the
+       clear switch at start-up, a like stress expected at every forced conversion.
+     - costs reliability
+     - The boost plate of each integrator switch follows the lower terminal, its capacitor is
+       smaller, and the plate is grounded one gate after the link opens. The comparator's output
+       latch has no floating series node.
+     - stress testbench and project row ``device_stress`` at every corner; ff_hot is still
+       open, see the pending list
+   * - 15
+     - The noise testbench read capacitances from ``cap_cmim`` lines with typed per-area values,
+       which miss the parasitics of an extracted core.
+     - costs a row
+     - The top-plate and integrator capacitances are measured by charge steps on the netlist
+       under test at the run's corner.
+     - noise testbench figures ``top_plate_pf`` and ``integrator_pf``; tests of the step
+       calculation
+   * - 16
+     - Forced mode lands the whole tester code at once, so a code far from the input drives the
+       top plates past the rails (1.41 V and -0.21 V for +0.9 V against code 64).
+     - blocks the design under the stress rule
+     - Forced mode is specified for tester codes whose level lies within 0.9 V of the input. The
+       stress testbench runs the widest allowed pairs (+0.9 V and -0.9 V against code 256).
+     - stress testbench
+   * - 17
+     - Once the integrator is simulated from its layout, a slip in ``circuits/integrator.spice``
+       reaches no simulation, so it cannot move the model.
+     - costs the faults check
+     - The integrator's unit capacitor slip is a fault that LVS of the drawn core must refuse.
+       The model fault is the DAC unit-count slip.
+     - pending until ``shaping_loop`` is drawn and the model is built
+   * - 18
+     - The kit draws mismatch in instance order, so a deck holding one block draws other values
+       than the converter at the same seed.
+     - costs a row
+     - Every block run of the model instantiates the whole core in the converter's order, and
+       the model and plain testbenches print one DAC unit's capacitance.
+     - pending: the model is not built yet
+   * - 19
+     - The forced common-mode row has 0.9 mV of margin at ss_cold, and about 2 fF of extracted
+       wire on the share switch's gate could use it up.
+     - costs a row
+     - The forced testbench is rerun at ss_cold on the extracted cell before the share switch is
+       frozen, and the forced share takes one more cycle if it misses.
+     - pending until ``shaping_loop`` is drawn
+   * - 20
+     - The model, agreement and fault runs still to come add about 60 CPU-minutes to CI, and a
+       count calibrated at the quiet rate would have turned two missed rows into passes.
+     - costs CI time
+     - The count is calibrated at the slow rate, CI is budgeted as the sum of every run with
+       fault reruns, and faults are aimed at short figures.
+     - CI wall time and CPU minutes in each closing note

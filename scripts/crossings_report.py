@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+"""Crossed-corner report."""
+
+import argparse
+import csv
+import datetime
+import math
+import os
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+
+NUMBER = r"[-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|nan|inf)"
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
+CONDITION = re.compile(r"_([A-Za-z]\w*?)_([-+]?[\d.]+(?:[eE][-+]?\d+)?)")
+LOGS = ("run.log", "command.log")
+TAIL_LINES = 12
+
+# figures without a row that are still worth a column
+EXTRA_FIGURES = {"plain": ["code_m090", "code_m045", "code_000", "code_p045", "code_p090"]}
+
+
+def load(path, seen=None):
+    seen = seen if seen is not None else []
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        load(name, seen)
+    seen.append(data)
+    return seen
+
+
+def limit_text(bar):
+    low, high, unit = bar["min"], bar["max"], bar["unit"]
+    if low is not None and high is not None:
+        return f"{low} to {high} {unit}".strip()
+    if high is not None:
+        return f"at most {high} {unit}".strip()
+    return f"at least {low} {unit}".strip()
+
+
+def meets(bar, value):
+    low = -math.inf if bar["min"] is None else bar["min"]
+    high = math.inf if bar["max"] is None else bar["max"]
+    return not math.isnan(value) and low <= value <= high
+
+
+def bars_of(bench, rows, pending):
+    """Rows of one bench, merged where they share a figure and a bar."""
+    bars = {}
+    for row in rows:
+        figure_bench, _, figure = row["figure"].partition(".")
+        if figure_bench != bench:
+            continue
+        key = (figure, row.get("min"), row.get("max"))
+        bar = bars.setdefault(key, {"figure": figure, "min": key[1], "max": key[2], "unit": row.get("unit", ""),
+                                    "names": [], "measured": [], "gates": [], "open": []})
+        bar["names"].append(row["name"])
+        if "samples" not in row:
+            bar["measured"].append(row["name"])
+        if not row.get("stretch"):
+            is_open = any(entry.endswith(f":spec:{row['name']}") for entry in pending)
+            bar["open" if is_open else "gates"].append(row["name"])
+    for bar in bars.values():
+        bar["state"] = "gate" if bar["gates"] else "open" if bar["open"] else "stretch"
+    return list(bars.values())
+
+
+def read_figures(log):
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(match.group(2))
+    return figures
+
+
+def tail(log):
+    lines = log.rstrip().splitlines()
+    errors = [line for line in lines[:-TAIL_LINES] if "error" in line.lower()]
+    return errors + lines[-TAIL_LINES:]
+
+
+def table(header, rows):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}" for cell in cells[1:]]
+    return out + [""]
+
+
+def runs_of(folder, corner):
+    """Folders of one corner, each with the where that values.csv gives it."""
+    if not os.path.isdir(folder):
+        return []
+    found = []
+    for name in sorted(os.listdir(folder)):
+        rest = name[len(corner):] if name.startswith(corner) else None
+        if rest is not None and CONDITION.sub("", rest) == "":
+            conditions = CONDITION.findall(rest)
+            where = " ".join([corner] + [f"{key}={value}" for key, value in conditions])
+            label = ", ".join([corner] + [f"{key} {value}" for key, value in conditions])
+            found.append((os.path.join(folder, name), where, label))
+    return found
+
+
+def judge_run(path, where, bars, figures_wanted, taken):
+    """Return (cells, verdict, failure text or None, counts as a failure)."""
+    log = None
+    for name in LOGS:
+        if os.path.exists(os.path.join(path, name)):
+            with open(os.path.join(path, name), errors="replace") as handle:
+                log = handle.read()
+            break
+    if log is None:
+        return ["none" for _ in figures_wanted], "failed: no log", ["(the run folder holds no log)"], True
+
+    printed = read_figures(log)
+    cells = [", ".join(printed.get(name, ["none"])) for name in figures_wanted]
+    missing = sorted({bar["figure"] for bar in bars} - set(printed))
+    if not printed:
+        return cells, "failed: printed no figure", tail(log), True
+    if missing:
+        return cells, "failed: printed no " + ", ".join(missing), tail(log), True
+    dropped = [name for bar in bars for name in bar["measured"] if (name, where) not in taken]
+    if dropped:
+        return cells, "failed: signoff took no value for " + ", ".join(dropped), tail(log), True
+
+    # judge every printed value
+    misses, bad = [], False
+    for bar in bars:
+        if all(meets(bar, float(value)) for value in printed[bar["figure"]]):
+            continue
+        misses.append(bar["figure"] if bar["state"] == "gate" else f"{bar['figure']} ({bar['state']})")
+        bad = bad or bar["state"] == "gate"
+    return cells, ("missed " + ", ".join(misses)) if misses else "met", None, bad
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write doc/crossings.rst from the crossed-corner runs.")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--config", default="benches/crossings.toml")
+    parser.add_argument("--runs", default="build/crossings")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--out", default="doc/crossings.rst")
+    options = parser.parse_args()
+
+    # read corners, rows and cells
+    files = load(options.config)
+    crossings = files[-1].get("corner", [])
+    rows = [row for data in files for row in data.get("spec", [])]
+    cells = [cell for data in files for cell in data.get("cell", [])]
+    drawn = [cell["name"] for cell in cells if "layout" in cell or "extracted" in cell]
+    with open(options.pending) as handle:
+        pending = {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
+
+    # read what signoff kept
+    spec = os.path.join(options.runs, "spec")
+    taken = set()
+    values = os.path.join(spec, "values.csv")
+    if os.path.exists(values):
+        with open(values, newline="") as handle:
+            taken = {(entry["row"], entry["where"]) for entry in csv.DictReader(handle)}
+    else:
+        print(f"crossings: {values} is missing, so no run counts as taken")
+
+    # name the run
+    git = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    commit = git.stdout.strip() or "unknown"
+    stamp = os.path.getmtime(spec) if os.path.isdir(spec) else None
+    date = datetime.date.fromtimestamp(stamp).isoformat() if stamp else "never (no runs were found)"
+    source = "schematics with estimated wire loads" if not drawn else \
+        f"extracted layouts of {', '.join(drawn)} and the schematics of the other cells"
+
+    # describe the crossings
+    text = [
+        f".. Generated by scripts/crossings_report.py from {options.runs}; rerun make crossings to refresh it.",
+        "",
+        "Crossed corners",
+        "===============",
+        "",
+        "The sign-off corners pair slow transistors with the low supply and -40 C, and fast ones with the",
+        "high supply and 85 C. The crossings below cover the rest of the specification's ranges of 1.08 to",
+        "1.32 V and -40 to 85 C: each extreme process at the other supply, the skewed processes at the low",
+        "supply, and the passives set against the transistors. They run outside CI, on each block's",
+        "shortest testbench, and gate nothing. The converter holds no HBT, so that column only follows the",
+        "transistors.",
+        "",
+    ]
+    text += table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors", "HBT"],
+                  [[corner["name"], corner["process"], corner["vdd"], corner["temp"], corner.get("res", "typ"),
+                    corner.get("cap", "typ"), corner.get("hbt", "typ")] for corner in crossings])
+    text += [
+        "Rerunning",
+        "---------",
+        "",
+        "You rerun every crossing and rewrite this page with ``make crossings``. The testbenches are listed",
+        "in ``CROSSING_BENCHES`` in the Makefile, and you can narrow them on the command line, for example",
+        "``make crossings CROSSING_BENCHES=comparator``. The runs and their logs are kept in",
+        f"``{spec}/BENCH/CROSSING``.",
+        "",
+        "Where a row sets its own conditions, such as a temperature, those replace the crossing's and the",
+        "table names them. Each row is held to its bar at every crossing, including rows that sign-off",
+        "holds at fewer corners. A stretch bar or a row open in ``signoff/pending`` is marked as such.",
+        "",
+        "This run",
+        "--------",
+        "",
+        "",
+    ]
+    summary = len(text) - 1
+
+    # tabulate each bench
+    failures, total = 0, 0
+    for bench in options.benches:
+        print(f"crossings: reading {bench}")
+        bars = bars_of(bench, rows, pending)
+        wanted = EXTRA_FIGURES.get(bench, []) + list(dict.fromkeys(bar["figure"] for bar in bars))
+
+        text += [bench.capitalize(), "-" * len(bench), "", f"The {bench} testbench is held to these bars.", ""]
+        text += table(["Rows", "Figure", "Bar", "Kind"], [[", ".join(bar["names"]), f"``{bar['figure']}``",
+                                                            limit_text(bar), bar["state"]] for bar in bars])
+
+        results, logs = [], []
+        for corner in crossings:
+            found = runs_of(os.path.join(spec, bench), corner["name"])
+            if not found:
+                results.append([corner["name"]] + ["none" for _ in wanted] + ["failed: no run"])
+                failures += 1
+                total += 1
+                continue
+            for path, where, label in found:
+                cells_text, verdict, log_tail, bad = judge_run(path, where, bars, wanted, taken)
+                results.append([label] + cells_text + [verdict])
+                failures += bad
+                total += 1
+                if log_tail:
+                    logs += [f"The last lines of ``{path}``, {verdict}::", ""]
+                    logs += [f"    {line}" for line in log_tail] + [""]
+                print(f"crossings: {bench} {label}: {verdict}")
+        text += table(["Crossing"] + [f"``{name}``" for name in wanted] + ["Verdict"], results)
+        text += logs
+
+    paragraph = (f"The runs are from {date}, at commit {commit}, and every figure comes from the {source}. "
+                 f"Of {total} runs, {total - failures} met every gating bar.")
+    text[summary:summary] = textwrap.wrap(paragraph, 100)
+
+    # write the page
+    os.makedirs(os.path.dirname(options.out), exist_ok=True)
+    with open(options.out, "w") as handle:
+        handle.write("\n".join(text).rstrip() + "\n")
+    print(f"crossings: wrote {options.out}, {failures} failed or missed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

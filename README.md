@@ -63,8 +63,9 @@ You need the tools of this machine kind: ngspice with its Icarus bridge for d_co
 Verilog, Python 3 with NumPy, and `signoff`, the sign-off command that is installed with the
 machine. The project needs `signoff`; only a run whose last line is SIGNOFF PASS is signed off.
 
-    make sim     # converts -0.9, -0.45, 0, 0.45 and 0.9 V at the typical corner and prints the codes
-    make test    # unit tests of the measurements, the controller test and the generated netlists
+    make sim        # converts -0.9, -0.45, 0, 0.45 and 0.9 V at the typical corner and prints the codes
+    make test       # unit tests of the measurements, the controller test and the generated netlists
+    make crossings  # block testbenches at six crossed corners, outside CI, into doc/crossings.rst
 
 Each command first runs `scripts/deps.sh`, which checks the tools and installs what is missing.
 `.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`; it
