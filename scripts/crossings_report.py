@@ -4,7 +4,6 @@
 import argparse
 import csv
 import datetime
-import math
 import os
 import re
 import subprocess
@@ -33,40 +32,14 @@ def load(path, seen=None):
     return seen
 
 
-def limit_text(bar):
-    low, high, unit = bar["min"], bar["max"], bar["unit"]
-    if low is not None and high is not None:
-        return f"{low} to {high} {unit}".strip()
-    if high is not None:
-        return f"at most {high} {unit}".strip()
-    return f"at least {low} {unit}".strip()
-
-
-def meets(bar, value):
-    low = -math.inf if bar["min"] is None else bar["min"]
-    high = math.inf if bar["max"] is None else bar["max"]
-    return not math.isnan(value) and low <= value <= high
-
-
-def bars_of(bench, rows, pending):
-    """Rows of one bench, merged where they share a figure and a bar."""
-    bars = {}
+def figures_of(bench, rows):
+    """The figures that the rows read from one bench, in the order the rows name them."""
+    names = []
     for row in rows:
         figure_bench, _, figure = row["figure"].partition(".")
-        if figure_bench != bench:
-            continue
-        key = (figure, row.get("min"), row.get("max"))
-        bar = bars.setdefault(key, {"figure": figure, "min": key[1], "max": key[2], "unit": row.get("unit", ""),
-                                    "names": [], "measured": [], "gates": [], "open": []})
-        bar["names"].append(row["name"])
-        if "samples" not in row:
-            bar["measured"].append(row["name"])
-        if not row.get("stretch"):
-            is_open = any(entry.endswith(f":spec:{row['name']}") for entry in pending)
-            bar["open" if is_open else "gates"].append(row["name"])
-    for bar in bars.values():
-        bar["state"] = "gate" if bar["gates"] else "open" if bar["open"] else "stretch"
-    return list(bars.values())
+        if figure_bench == bench and figure not in names:
+            names.append(figure)
+    return names
 
 
 def read_figures(log):
@@ -107,8 +80,8 @@ def runs_of(folder, corner):
     return found
 
 
-def judge_run(path, where, bars, figures_wanted, taken):
-    """Return (cells, verdict, failure text or None, counts as a failure)."""
+def read_run(path, where, rows_of_bench, figures_wanted, taken):
+    """Return (cells, state, log lines or None, whether the run failed to give its figures)."""
     log = None
     for name in LOGS:
         if os.path.exists(os.path.join(path, name)):
@@ -120,23 +93,29 @@ def judge_run(path, where, bars, figures_wanted, taken):
 
     printed = read_figures(log)
     cells = [", ".join(printed.get(name, ["none"])) for name in figures_wanted]
-    missing = sorted({bar["figure"] for bar in bars} - set(printed))
+    missing = [name for name in figures_wanted if name not in printed]
     if not printed:
         return cells, "failed: printed no figure", tail(log), True
     if missing:
         return cells, "failed: printed no " + ", ".join(missing), tail(log), True
-    dropped = [name for bar in bars for name in bar["measured"] if (name, where) not in taken]
+    dropped = [row for row in rows_of_bench if (row, where) not in taken]
     if dropped:
         return cells, "failed: signoff took no value for " + ", ".join(dropped), tail(log), True
+    return cells, "ran", None, False
 
-    # judge every printed value
-    misses, bad = [], False
-    for bar in bars:
-        if all(meets(bar, float(value)) for value in printed[bar["figure"]]):
-            continue
-        misses.append(bar["figure"] if bar["state"] == "gate" else f"{bar['figure']} ({bar['state']})")
-        bad = bad or bar["state"] == "gate"
-    return cells, ("missed " + ", ".join(misses)) if misses else "met", None, bad
+
+def signoff_table(path):
+    """signoff's own table of the rows, worst over the crossings, as list-table rows."""
+    if not os.path.exists(path):
+        return None
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) < 2 or set(cells[0]) <= set("-: "):
+                continue
+            rows.append(cells)
+    return rows
 
 
 def main():
@@ -144,7 +123,6 @@ def main():
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--config", default="benches/crossings.toml")
     parser.add_argument("--runs", default="build/crossings")
-    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="doc/crossings.rst")
     options = parser.parse_args()
 
@@ -154,8 +132,6 @@ def main():
     rows = [row for data in files for row in data.get("spec", [])]
     cells = [cell for data in files for cell in data.get("cell", [])]
     drawn = [cell["name"] for cell in cells if "layout" in cell or "extracted" in cell]
-    with open(options.pending) as handle:
-        pending = {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
 
     # read what signoff kept
     spec = os.path.join(options.runs, "spec")
@@ -203,8 +179,9 @@ def main():
         f"``{spec}/BENCH/CROSSING``.",
         "",
         "Where a row sets its own conditions, such as a temperature, those replace the crossing's and the",
-        "table names them. Each row is held to its bar at every crossing, including rows that sign-off",
-        "holds at fewer corners. A stretch bar or a row open in ``signoff/pending`` is marked as such.",
+        "table names them. The tables list what each run printed. A run that crashed, printed no figure or",
+        "was voided by signoff is marked failed, with the end of its log. Whether a figure meets its row is",
+        "signoff's verdict, given at the end, over all the crossings at once.",
         "",
         "This run",
         "--------",
@@ -217,13 +194,11 @@ def main():
     failures, total = 0, 0
     for bench in options.benches:
         print(f"crossings: reading {bench}")
-        bars = bars_of(bench, rows, pending)
-        wanted = EXTRA_FIGURES.get(bench, []) + list(dict.fromkeys(bar["figure"] for bar in bars))
+        row_names = [row["name"] for row in rows
+                     if row["figure"].partition(".")[0] == bench and "samples" not in row]
+        wanted = EXTRA_FIGURES.get(bench, []) + figures_of(bench, rows)
 
-        text += [bench.capitalize(), "-" * len(bench), "", f"The {bench} testbench is held to these bars.", ""]
-        text += table(["Rows", "Figure", "Bar", "Kind"], [[", ".join(bar["names"]), f"``{bar['figure']}``",
-                                                            limit_text(bar), bar["state"]] for bar in bars])
-
+        text += [bench.capitalize(), "-" * len(bench), ""]
         results, logs = [], []
         for corner in crossings:
             found = runs_of(os.path.join(spec, bench), corner["name"])
@@ -233,26 +208,36 @@ def main():
                 total += 1
                 continue
             for path, where, label in found:
-                cells_text, verdict, log_tail, bad = judge_run(path, where, bars, wanted, taken)
-                results.append([label] + cells_text + [verdict])
+                cells_text, state, log_tail, bad = read_run(path, where, row_names, wanted, taken)
+                results.append([label] + cells_text + [state])
                 failures += bad
                 total += 1
                 if log_tail:
-                    logs += [f"The last lines of ``{path}``, {verdict}::", ""]
+                    logs += [f"The last lines of ``{path}``, {state}::", ""]
                     logs += [f"    {line}" for line in log_tail] + [""]
-                print(f"crossings: {bench} {label}: {verdict}")
-        text += table(["Crossing"] + [f"``{name}``" for name in wanted] + ["Verdict"], results)
+                print(f"crossings: {bench} {label}: {state}")
+        text += table(["Crossing"] + [f"``{name}``" for name in wanted] + ["Run"], results)
         text += logs
 
+    # quote signoff's verdict
+    verdict = signoff_table(os.path.join(spec, "table.md"))
+    text += ["Verdict", "-------", ""]
+    if verdict:
+        text += ["signoff's own table of the rows over every crossing, as ``signoff sim`` wrote it:", ""]
+        text += table(verdict[0], verdict[1:])
+    else:
+        text += ["signoff wrote no table, so no row was judged.", ""]
+        failures += 1
+
     paragraph = (f"The runs are from {date}, at commit {commit}, and every figure comes from the {source}. "
-                 f"Of {total} runs, {total - failures} met every gating bar.")
+                 f"Of {total} runs, {total - failures} gave their figures.")
     text[summary:summary] = textwrap.wrap(paragraph, 100)
 
     # write the page
     os.makedirs(os.path.dirname(options.out), exist_ok=True)
     with open(options.out, "w") as handle:
         handle.write("\n".join(text).rstrip() + "\n")
-    print(f"crossings: wrote {options.out}, {failures} failed or missed")
+    print(f"crossings: wrote {options.out}, {failures} failed")
     return 1 if failures else 0
 
 

@@ -13,17 +13,18 @@ ROWS = [
     {"name": "plain_linearity", "figure": "plain.line_error_lsb", "max": 2, "unit": "LSB"},
     {"name": "convert_mismatch", "figure": "plain.line_error_lsb", "max": 2, "samples": 3, "unit": "LSB"},
     {"name": "plain_offset_stretch", "figure": "plain.offset_mv", "max": 10, "stretch": True, "samples": 3},
-    {"name": "plain_cpu", "figure": "plain.cpu_s", "max": 180, "unit": "s"},
+    {"name": "plain_iterations", "figure": "plain.tran_iterations", "max": 42000},
     {"name": "comparator_delay", "figure": "comparator.delay_ns", "max": 5, "unit": "ns"},
 ]
-PENDING = {"hears:spec:plain_cpu"}
+ROW_NAMES = ["plain_linearity", "plain_iterations"]
+GOOD = "line_error_lsb = 1\noffset_mv = 1\ntran_iterations = 40000\n"
 
 
 class Report(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
-        self.bars = crossings_report.bars_of("plain", ROWS, PENDING)
-        self.taken = {("plain_linearity", "sf_low"), ("plain_cpu", "sf_low")}
+        self.wanted = crossings_report.figures_of("plain", ROWS)
+        self.taken = {("plain_linearity", "sf_low"), ("plain_iterations", "sf_low")}
 
     def tearDown(self):
         self.folder.cleanup()
@@ -34,61 +35,52 @@ class Report(unittest.TestCase):
         if log is not None:
             with open(os.path.join(path, name), "w") as handle:
                 handle.write(log)
-        return crossings_report.judge_run(path, "sf_low", self.bars, ["line_error_lsb"], self.taken)
+        return crossings_report.read_run(path, "sf_low", ROW_NAMES, self.wanted, self.taken)
 
-    def test_rows_merge_by_bar(self):
-        print("crossings: two line rows share one bar, the cpu row is open, the offset row is stretch")
-        states = {bar["figure"]: (bar["names"], bar["state"]) for bar in self.bars}
-        self.assertEqual(states["line_error_lsb"], (["plain_linearity", "convert_mismatch"], "gate"))
-        self.assertEqual(states["cpu_s"][1], "open")
-        self.assertEqual(states["offset_mv"][1], "stretch")
+    def test_figures_of_bench(self):
+        print("crossings: the plain rows read three figures, once each, in order")
+        self.assertEqual(self.wanted, ["line_error_lsb", "offset_mv", "tran_iterations"])
+        self.assertEqual(crossings_report.figures_of("comparator", ROWS), ["delay_ns"])
 
-    def test_met(self):
-        print("crossings: every figure inside its bar")
-        cells, verdict, log_tail, bad = self.run_with("line_error_lsb = 0.75\noffset_mv = 7.7\ncpu_s = 150\n")
-        self.assertEqual((cells, verdict, log_tail, bad), (["0.75"], "met", None, False))
-
-    def test_open_and_stretch_misses_do_not_fail(self):
-        print("crossings: an open row and a stretch row missed")
-        _, verdict, _, bad = self.run_with("line_error_lsb = 1\noffset_mv = 17.3\ncpu_s = 240\n")
+    def test_printed_figures(self):
+        print("crossings: a run that printed every figure")
+        cells, state, log_tail, bad = self.run_with(GOOD)
+        self.assertEqual(cells, ["1", "1", "40000"])
+        self.assertEqual(state, "ran")
+        self.assertIsNone(log_tail)
         self.assertFalse(bad)
-        self.assertEqual(verdict, "missed offset_mv (stretch), cpu_s (open)")
 
-    def test_gate_miss_fails(self):
-        print("crossings: the line error above its bar")
-        _, verdict, _, bad = self.run_with("line_error_lsb = 2.5\noffset_mv = 1\ncpu_s = 100\n")
+    def test_missing_figure_fails(self):
+        print("crossings: a run that printed one figure short")
+        _, state, _, bad = self.run_with("line_error_lsb = 1\noffset_mv = 1\n")
         self.assertTrue(bad)
-        self.assertEqual(verdict, "missed line_error_lsb")
-
-    def test_nan_fails(self):
-        print("crossings: a figure printed as nan")
-        _, _, _, bad = self.run_with("line_error_lsb = nan\noffset_mv = 1\ncpu_s = 100\n")
-        self.assertTrue(bad)
+        self.assertEqual(state, "failed: printed no tran_iterations")
 
     def test_crash_fails_with_its_log(self):
         print("crossings: a run that printed no figure")
-        _, verdict, log_tail, bad = self.run_with("Error: no such vector\nngspice stopped\n")
+        _, state, log_tail, bad = self.run_with("Error: no such vector\nngspice stopped\n")
         self.assertTrue(bad)
-        self.assertEqual(verdict, "failed: printed no figure")
+        self.assertEqual(state, "failed: printed no figure")
         self.assertIn("ngspice stopped", log_tail)
 
     def test_missing_log_fails(self):
         print("crossings: a run folder without a log")
-        _, verdict, _, bad = self.run_with(None)
+        _, state, _, bad = self.run_with(None)
         self.assertTrue(bad)
-        self.assertEqual(verdict, "failed: no log")
+        self.assertEqual(state, "failed: no log")
 
     def test_voided_run_fails(self):
         print("crossings: figures printed but not taken by signoff")
         self.taken = set()
-        _, verdict, _, bad = self.run_with("line_error_lsb = 1\noffset_mv = 1\ncpu_s = 100\n")
+        _, state, _, bad = self.run_with(GOOD)
         self.assertTrue(bad)
-        self.assertTrue(verdict.startswith("failed: signoff took no value"))
+        self.assertTrue(state.startswith("failed: signoff took no value"))
 
     def test_command_log(self):
         print("crossings: a command bench's log")
-        _, verdict, _, _ = self.run_with("line_error_lsb = 1\noffset_mv = 1\ncpu_s = 100\n", "command.log")
-        self.assertEqual(verdict, "met")
+        _, state, _, bad = self.run_with(GOOD, "command.log")
+        self.assertEqual(state, "ran")
+        self.assertFalse(bad)
 
     def test_condition_folders(self):
         print("crossings: a folder with a temperature, and one of another corner")
@@ -96,6 +88,15 @@ class Report(unittest.TestCase):
         os.makedirs(os.path.join(self.folder.name, "sf_low_extra"))
         found = crossings_report.runs_of(self.folder.name, "sf_low")
         self.assertEqual([(where, label) for _, where, label in found], [("sf_low temp=85", "sf_low, temp 85")])
+
+    def test_signoff_table(self):
+        print("crossings: signoff's table is quoted row by row, and a missing one is None")
+        path = os.path.join(self.folder.name, "table.md")
+        with open(path, "w") as handle:
+            handle.write("| Row | Limit | Status |\n|---|---|---|\n| delay | at most 5 | met on the schematic |\n")
+        self.assertEqual(crossings_report.signoff_table(path),
+                         [["Row", "Limit", "Status"], ["delay", "at most 5", "met on the schematic"]])
+        self.assertIsNone(crossings_report.signoff_table(os.path.join(self.folder.name, "none.md")))
 
 
 if __name__ == "__main__":
