@@ -1,5 +1,4 @@
 HEARS comparator delay with the converter's loads
-.include $ROOT/circuits/shaping_loop.spice
 .include $ROOT/circuits/hears_core.spice
 
 * The core is driven here by testbench sources with 100 ps edges in place of the controller. The

@@ -1,5 +1,4 @@
 HEARS shaping loop alone: comparator delay at 1 mV
-.include $ROOT/circuits/shaping_loop.spice
 
 * The top plates are loaded by the DAC's 1.09 pF a side and driven from the bench through
 * 1 kohm at -1, +1 and -1 mV in turn. The integrator is joined to the top plates and then cleared

@@ -1,5 +1,4 @@
 HEARS top-plate and integrator capacitance by charge steps
-.include $ROOT/circuits/shaping_loop.spice
 .include $ROOT/circuits/hears_core.spice
 
 * The core is driven by testbench sources with 100 ps edges in place of the controller. It

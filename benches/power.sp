@@ -1,5 +1,4 @@
 HEARS supply and reference power
-.include $ROOT/circuits/shaping_loop.spice
 .include $ROOT/circuits/hears_core.spice
 .include $ROOT/benches/hears_harness.spice
 .include $ROOT/benches/hears_sources.spice

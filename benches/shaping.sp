@@ -1,5 +1,4 @@
 HEARS shaping-mode conversions
-.include $ROOT/circuits/shaping_loop.spice
 .include $ROOT/circuits/hears_core.spice
 .include $ROOT/benches/hears_harness.spice
 .include $ROOT/benches/hears_sources.spice

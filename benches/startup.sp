@@ -1,5 +1,4 @@
 HEARS conversions after power-up
-.include $ROOT/circuits/shaping_loop.spice
 .include $ROOT/circuits/hears_core.spice
 .include $ROOT/benches/hears_harness.spice
 

@@ -5,7 +5,7 @@ set -eu
 
 echo "deps: checking tools"
 missing=""
-for tool in ngspice iverilog vvp python3 make; do
+for tool in ngspice iverilog vvp magic python3 make; do
     if command -v "$tool" >/dev/null 2>&1; then
         echo "deps: $tool at $(command -v "$tool")"
     else
