@@ -1,6 +1,7 @@
 # HEARS build and test
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/hears.toml
 RTL := rtl/hears_control.sv rtl/hears_cosim.sv
@@ -9,7 +10,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ss_cold_high,ff_hot_low,sf_low,fs_low,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES ?= comparator plain noise stress
 
-.PHONY: all deps rtl generated sim crossings test unit rtl-test clean
+.PHONY: all deps rtl layout generated sim crossings test unit rtl-test clean
 
 all: rtl
 
@@ -27,6 +28,17 @@ rtl: $(COSIM)
 $(COSIM): $(RTL) | deps
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# drawn shaping loop
+layout: build/layout/shaping_loop.gds
+
+build/layout/shaping_loop.gds: layout/shaping_loop.tcl | deps
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shaping_loop.tcl
+
+# layout picture for the documents
+doc/shaping_loop.png: build/layout/shaping_loop.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/shaping_loop.gds $@ --width 1200
 
 # generated netlists must match their generator
 generated: deps

@@ -31,10 +31,26 @@ def inline(text, root, depth=0):
     return INCLUDE.sub(read, text).replace("$ROOT", root)
 
 
+def flattened(body, cells):
+    """The body with each inner net of a drawn cell named as its extracted netlist names it.
+
+    Magic's flat netlist of a drawn cell turns the schematic's xcomparator/latn into
+    xcomparator_latn, so xloop.xcomparator.latn becomes xloop.xcomparator_latn where the cells
+    hold that name, and stays as written where they hold the schematic.
+    """
+    for path in sorted(set(re.findall(r"\b(x\w+)\.(x\w+)\.(\w+)\b", body))):
+        flat = f"{path[1]}_{path[2]}"
+        if re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", cells):
+            body = re.sub(rf"\b{re.escape('.'.join(path))}\b", f"{path[0]}.{flat}", body)
+    return body
+
+
 def prepare(text, root, header, netlist, parameters):
     """The deck with the corner header, the cells and the given parameter values."""
     title, body = text.split("\n", 1)
     body = inline(body, root)
+    with open(netlist, encoding="ascii", errors="replace") as handle:
+        body = flattened(body, handle.read())
     for name, value in parameters.items():
         body, count = re.subn(rf"(\.param\b[^\n]*\b{name}=)\S+", rf"\g<1>{value}", body)
         if count != 1:

@@ -17,15 +17,14 @@ xdac_n top_n down8 down7 down6 down5 down4 down3 down2 down1 up8 up7 up6 up5 up4
 xloop top_p top_n int_p int_n comp_clk share clear outp outn vdd vss shaping_loop
 
 * estimated wire loads
-* Top plates: 60 um of Metal4 across the array to the comparator and switches. Integrator
-* nodes: 40 um to the aux pair. Clock lines: 150 um of Metal2 from the controller's edge.
-* Comparator outputs: the same route back, with the controller's input gate. The controller's
-* bridges drive the control lines with fixed 100 ps edges, so those loads draw charge from the
-* bridges but do not slow the edges.
+* The comparator and the integrator are drawn and extracted, so only the routes between the
+* blocks are estimated. Top plates: 60 um of Metal4 across the DAC array to the shaping loop and
+* the sampling switches. Clock lines: 150 um of Metal2 from the controller's edge. Comparator
+* outputs: the same route back, with the controller's input gate. The controller's bridges drive
+* the control lines with fixed 100 ps edges, so those loads draw charge from the bridges but do
+* not slow the edges.
 xwire_top_p top_p vss cparasitic c=12f
 xwire_top_n top_n vss cparasitic c=12f
-xwire_int_p int_p vss cparasitic c=8f
-xwire_int_n int_n vss cparasitic c=8f
 xwire_sample sample vss cparasitic c=25f
 xwire_comp_clk comp_clk vss cparasitic c=25f
 xwire_share share vss cparasitic c=25f

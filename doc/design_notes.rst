@@ -203,6 +203,41 @@ every gate sees slightly more than 1.32 V. The next step is to keep the small ca
 give the switches more time instead: a longer forced-mode share and clear, and a third share
 cycle in shaping mode, which is a controller change.
 
+Drawn core
+----------
+
+``shaping_loop`` is drawn by ``layout/shaping_loop.tcl`` from the kit's device generators, and
+every testbench that uses the comparator or the integrator simulates its extracted netlist.
+
+**Generated devices failed the kit's rules as they came.** With one gate contact on a narrow
+device, the contact sat too close to the source and drain vias (M1.b, M2.b, V1.b), the source and
+drain Metal1 pads were under the minimum area (M1.d), and the generator's gate vias broke M2.b on
+narrow comparator devices. Fix: the script passes ``gate_to_polycont 0.36``, adds Metal1 to each
+pad, and straps gates on Metal1 with no generator gate via.
+
+**A 1.14 um by 1.14 um MIM capacitor is under the minimum area.** It is 1.2996 um2 against the
+1.30 um2 of rule MIM.f, and Magic's generator places no Vmim below about 1.54 um. Fix: the delay
+tap's capacitor ``xcd1`` is 1.14 um by 1.15 um. The DAC units are still 1.14 um square; the DAC
+is not drawn yet, and when it is, its unit must grow the same way.
+
+**The first clean comparator had a 2.1 mV systematic offset.** The latch nodes crossed the axis
+on tracks at different distances from the clock, the clock buffer sat on one side, and the xn
+drain track coupled 0.6 fF more to the aux track than xp. A latch-node to clock mismatch costs
+about 30 mV a femtofarad. Fix: the crossing sits between two vss shields, the clock buffer is
+mirror-symmetric, and the drain tracks lie between two equal tail tracks. The offset fell under
+0.1 mV at the three corners, and the ±1 mV comparator testbench of the cell alone decides
+correctly at every corner.
+
+**Still open: forced mode on the extracted core at ss_cold.** The forced testbench answered 4 of
+6 decisions and its common mode reached -17.2 mV in the conversion that starts 100 mV low
+(2026-12-20). The extracted wiring adds about 84 fF to each integrator node and 4 fF to each
+switch's boosted gate, which lowers the boost by about 0.07 V where the switch is weakest. A
+fifth share cycle (cycles 0 to 4) brought the common mode to -11.2 mV, still outside 5 mV, and
+the decisions stayed at 4 of 6. The wrong decisions sit at the tester codes 64 and 256 one LSB
+above the line, and the plain testbench at ss_cold shows why the second one is wrong: its codes
+for -0.9, -0.45, 0, 0.45 and 0.9 V are 17, 135, 255, 375 and 495, 1 to 1.5 LSB off the line at
+mid-scale, so a threshold one LSB from the line is no longer safe. The schematic had 0.5 LSB there.
+
 Controller test
 ---------------
 

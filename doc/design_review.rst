@@ -91,8 +91,8 @@ that covers it. Severity is one of: blocks the design, costs a row, costs margin
        its gate charge from the integrator, about 1.4 mV a conversion in the plan's estimate,
        so after many forced conversions the aux pair would turn off and the decisions drift.
      - costs a row
-     - In forced mode the integrator is connected to the tracking top plates in cycles 0 to 3 and
-       cleared in cycles 5 to 7, before the decision in cycle 9, so its common mode is set again
+     - In forced mode the integrator is connected to the tracking top plates in cycles 0 to 4 (0
+       to 3 at first, see row 19) and cleared in cycles 5 to 7, before the decision in cycle 9, so its common mode is set again
        every conversion. The clear's own step measured 0.26 mV (integrator alone, tt).
      - forced testbench, whose second run starts one conversion with the integrator 100 mV low;
        project row ``forced_common_mode``
@@ -173,9 +173,10 @@ read again by one reviewer, whose cases continue the numbering.
      - The forced common-mode row has 0.9 mV of margin at ss_cold, and about 2 fF of extracted
        wire on the share switch's gate could use it up.
      - costs a row
-     - The forced testbench is rerun at ss_cold on the extracted cell before the share switch is
-       frozen, and the forced share takes one more cycle if it misses.
-     - pending until ``shaping_loop`` is drawn
+     - The forced testbench was rerun at ss_cold on the extracted cell and missed (-17.2 mV), so
+       the forced share takes cycles 0 to 4. That gave -11.2 mV, still outside, and the extracted
+       core also answers 4 of 6 forced decisions at ss_cold.
+     - forced testbench on the extracted core; both rows pending, see the design notes
    * - 20
      - The model, agreement and fault runs still to come add about 60 CPU-minutes to CI, and a
        count calibrated at the quiet rate would have turned two missed rows into passes.

@@ -140,9 +140,9 @@ module hears_control (
                                                  : (odd_next && cycle_next >= 5'd7 && cycle_next <= 5'd23));
 
             // integrator: forced mode reconnects it while tracking so that its common mode is restored,
-            // then clears it well before its one decision in cycle 9
+            // then clears it before its one decision in cycle 9
             share <= (phase_next == TRACK)
-                     || (run_next && (forced_next ? (cycle_next <= 5'd3)
+                     || (run_next && (forced_next ? (cycle_next <= 5'd4)
                                                   : (cycle_next == 5'd25 || cycle_next == 5'd26)));
             clear <= run_next && (forced_next ? (cycle_next >= 5'd5 && cycle_next <= 5'd7)
                                               : ((plain_next && cycle_next >= 5'd28)

@@ -48,7 +48,7 @@ def conversion_levels(mode, code, settle, dac):
         levels["sample"] = int(cycle <= 5)
         if forced:
             levels["comp_clk"] = int(cycle == 9)
-            levels["share"] = int(cycle <= 3)
+            levels["share"] = int(cycle <= 4)
             levels["clear"] = int(5 <= cycle <= 7)
         else:
             levels["comp_clk"] = int(cycle % 2 == 1 and 7 <= cycle <= 23)

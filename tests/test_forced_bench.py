@@ -84,17 +84,20 @@ class Parsing(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root:
             with open(os.path.join(root, "part.spice"), "w", encoding="ascii") as handle:
                 handle.write("* part\n.model m d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n")
+            netlist = os.path.join(root, "n.spice")
+            with open(netlist, "w", encoding="ascii") as handle:
+                handle.write("* cells\n")
             deck = "title\n.param forced=0 tstop=1140n\n.param level0=-0.9 level1=0.9\n.include $ROOT/part.spice\n"
-            text = command_bench.prepare(deck, root, "h.spice", "n.spice", {"forced": 1, "level1": "0.5"})
+            text = command_bench.prepare(deck, root, "h.spice", netlist, {"forced": 1, "level1": "0.5"})
             self.assertIn(".param forced=1 tstop=1140n", text)
             self.assertIn(".param level0=-0.9 level1=0.5", text)
             self.assertIn(f'sim_args=["{root}/build/x.vvp"]', text)
             self.assertNotIn("$ROOT", text)
-            self.assertTrue(text.startswith("title\n.include h.spice\n.include n.spice\n"))
+            self.assertTrue(text.startswith(f"title\n.include h.spice\n.include {netlist}\n"))
             with self.assertRaises(ValueError):
-                command_bench.prepare(deck, root, "h", "n", {"missing": 1})
+                command_bench.prepare(deck, root, "h", netlist, {"missing": 1})
             with self.assertRaises(OSError):
-                command_bench.prepare(deck.replace("part", "absent"), root, "h", "n", {"forced": 1})
+                command_bench.prepare(deck.replace("part", "absent"), root, "h", netlist, {"forced": 1})
 
 
 if __name__ == "__main__":

@@ -98,8 +98,11 @@ In the controller the force pin is the port `force_mode`, because `force` is a V
 | 25, 26 | the integrator shares the residue |
 | 27 to 31 | code valid; plain mode clears the integrator in cycles 28 to 31 |
 
-Forced mode sets the whole DAC from tcode in cycle 7, connects the integrator to the tracking top
-plates in cycles 0 to 3 and clears it in cycles 5 to 7, so that its common mode is set again every
+Forced mode is specified for tester codes whose level lies within 0.9 V of the input, which a
+code-transition test never leaves. The whole of tcode lands at once, so each top plate moves by
+half of the input's distance from that level, and a farther code would drive the plates past the
+rails. Forced mode sets the whole DAC from tcode in cycle 7, connects the integrator to the tracking top
+plates in cycles 0 to 4 and clears it in cycles 5 to 7, so that its common mode is set again every
 conversion, and decides once in cycle 9. A conversion that follows reset or a change of plain or
 force clears the integrator in cycles 1 to 5. After reset the sampling switches stay off for at
 least 2 cycles while the bootstrap capacitors charge, then track with the integrator connected for
