@@ -141,6 +141,18 @@ proc comparator::track {net y terms args} {
     rect m3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
 
+# Draw a vss shield track across the row, tied at both ends to the
+# substrate columns at x = +-edge
+proc comparator::shield {y edge} {
+    set end [expr {$edge + 0.15}]
+    rect m3 -$end [expr {$y - 0.15}] $end [expr {$y + 0.15}]
+    foreach x [list -$edge $edge] {
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        via via2 $x $y
+        via via1 $x $y
+    }
+}
+
 # Draw a tap strip
 proc comparator::tap {kind x0 y0 x1 y1} {
     rect [dict get {p psd n nsd} $kind] $x0 $y0 $x1 $y1
@@ -194,12 +206,18 @@ proc comparator::draw {} {
     # Wire the input row. Each top plate track lies between its own aux track and
     # the other top plate, and the drain tracks between two tail tracks, all of a
     # pair over the same length, so that both sides see the same neighbours.
+    # The input tracks lie between vss shields. Without the inner one, auxp as
+    # the track next to the row took 0.66 fF more from the tail than auxn, and
+    # the tail's fall at each decision gave 0.3 mV of offset.
     set span [expr {15.5 * $pitch}]
     set reach [expr {$span + 0.29}]
-    track auxp -1.7 $gates(auxp) -$span $span
-    track inp -2.5 $gates(inp) -3.85 3.85
-    track inn -3.3 $gates(inn) -3.85 3.85
-    track auxn -4.1 $gates(auxn) -$span $span
+    set edge [expr {($count - 1) / 2.0 * $pitch + 1.02}]
+    shield -1.7 $edge
+    track auxp -2.5 $gates(auxp) -$span $span
+    track inp -3.3 $gates(inp) -3.85 3.85
+    track inn -4.1 $gates(inn) -3.85 3.85
+    track auxn -4.9 $gates(auxn) -$span $span
+    shield -5.7 $edge
     track tail 1.1 $sources -$reach $reach
     track xn 1.65 $drains(xn) -$reach $reach
     track xp 2.2 $drains(xp) -$reach $reach
@@ -341,13 +359,12 @@ proc comparator::draw {} {
 
     # Supplies
     puts "shaping_loop: drawing the comparator supplies"
-    set edge [expr {($count - 1) / 2.0 * $pitch + 1.02}]
     set inside [expr {$edge - 0.18}]
 
     # Draw substrate columns at the row ends, tied to the dummies, and well columns
     foreach side {-1 1} {
         set x [expr {$side * $edge}]
-        tap p [expr {$x - 0.18}] -4.35 [expr {$x + 0.18}] 21.01
+        tap p [expr {$x - 0.18}] -6.05 [expr {$x + 0.18}] 21.01
         rect m1 $x -0.975 [expr {$x - $side * 1.02}] 0.58
         tap n [expr {$side * 11.6 - 0.18}] 9.04 [expr {$side * 11.6 + 0.18}] 14.05
     }
@@ -369,10 +386,10 @@ proc comparator::draw {} {
         xck2n_right.1 xrstn.0 xqn1.0 xqn2.0 xonn.0}
 
     # Label the ports
-    pin inp m3 0 -2.5
-    pin inn m3 0 -3.3
-    pin auxp m3 0 -1.7
-    pin auxn m3 0 -4.1
+    pin inp m3 0 -3.3
+    pin inn m3 0 -4.1
+    pin auxp m3 0 -2.5
+    pin auxn m3 0 -4.9
     pin clk m3 0 18.35
     pin outp m3 -10.3 21.55
     pin outn m3 10.3 21.55
@@ -749,8 +766,8 @@ proc integrator::boosted_switch {} {
         pin $name m4 [lindex $x 0] $top_edge
     }
 
-    # Join the gates of mgr1 and mgrp1 to the on riser on a track of their
-    # own, because inner_b holds B2 over them
+    # Join the gates of mgr1 and mgrp1, listed as on/low, to the on riser on a
+    # track of their own, because inner_b holds B2 over them
     wire on/low [lindex [where min2.r 0.75] 0] {B 6}
     pin vdd m2 $x0 $vdd_y
     pin vss m2 $x0 $vss_y
@@ -993,43 +1010,44 @@ proc integrator::integrator {} {
     pin vss m2 [expr {$tie - 0.2}] $vss_y
 }
 
-
 # Shaping loop
 
 namespace eval shaping_loop {}
 
-# Route one side's inputs from the integrator's edge to the comparator. The
-# top plate runs outside the integrator output on the way down and above it
-# across, and each drop runs on over all four input tracks to the last, so
-# that both sides cross the same neighbours. The int_n riser is carried up to
-# the int_p pin's height for the same reason.
-proc shaping_loop::inputs {side sign axis base top_y int_y} {
+# Route one side's inputs from the integrator's edge to the comparator's
+# tracks. The top plate runs 2 um outside the integrator output on the way
+# down and 2 um above it across, which halved their coupling to 6 fF. Each
+# drop runs on over all four input tracks to the innermost, so that both
+# sides cross the same neighbours, and the int_n riser is carried up to the
+# int_p pin's height for the same reason.
+proc shaping_loop::inputs {side sign axis top_y int_y} {
     variable at
     lassign $at(top_$side) edge pin_y
     set int_pin [lindex $at(int_$side) 1]
     set int_high [expr {max([lindex $at(int_n) 1], [lindex $at(int_p) 1])}]
-    set last [expr {$base + 1.7}]
-    set outer [expr {$edge + $sign * 1.7}]
+    set last [lindex $at(auxp) 1]
+    set outer [expr {$edge + $sign * 2.9}]
     set inner [expr {$edge + $sign * 0.9}]
 
     # Run the top plate down and across
     set drop [expr {$axis + $sign * 3.4}]
-    set track [dict get {n 3.3 p 2.5} $side]
+    set track [lindex $at([dict get {n inn p inp} $side]) 1]
     rect m3 $edge [expr {$pin_y - 0.1}] [expr {$outer + $sign * 0.15}] [expr {$pin_y + 0.1}]
     riser top_$side $outer [list $pin_y $top_y]
     rect m3 [expr {$outer + $sign * 0.15}] [expr {$top_y - 0.1}] [expr {$drop - $sign * 0.15}] [expr {$top_y + 0.1}]
-    riser top_$side $drop [list $top_y [expr {$base + $track}]] [list $last]
+    riser top_$side $drop [list $top_y $track] [list $last]
 
     # Run the integrator output down and across
-    set drop [expr {$axis + $sign * 4.2}]
-    set track [dict get {n 4.1 p 1.7} $side]
+    set drop [expr {$axis + $sign * 5.4}]
+    set track [lindex $at(aux$side) 1]
     rect m3 $edge [expr {$int_pin - 0.1}] [expr {$inner + $sign * 0.15}] [expr {$int_pin + 0.1}]
     riser int_$side $inner [list $int_pin $int_y] [list $int_high]
     rect m3 [expr {$inner + $sign * 0.15}] [expr {$int_y - 0.1}] [expr {$drop - $sign * 0.15}] [expr {$int_y + 0.1}]
-    riser int_$side $drop [list $int_y [expr {$base + $track}]] [list $last]
+    riser int_$side $drop [list $int_y $track] [list $last]
 }
 
-# Join the comparator's supplies to the integrator's rails on one side
+# Join the comparator's supplies to the integrator's rails on one side. The
+# comparator's well and substrate columns lie 11.6 and 19.17 um off its axis.
 proc shaping_loop::supplies {side sign axis base} {
     variable at
     lassign $at(top_$side) edge
@@ -1037,8 +1055,8 @@ proc shaping_loop::supplies {side sign axis base} {
     set vss_y [lindex $at(vss) 1]
 
     # Bring vdd round the outside to the comparator's well tie
-    set x [expr {$edge + $sign * 2.6}]
-    set y [expr {$base - 9.22}]
+    set x [expr {$edge + $sign * 3.9}]
+    set y [lindex $at(comparator_vdd) 1]
     set well [expr {$axis + $sign * 11.6}]
     rect m2 [expr {$edge - $sign * 0.2}] [expr {$vdd_y - 0.2}] [expr {$x + $sign * 0.2}] [expr {$vdd_y + 0.2}]
     rect m2 [expr {$x - 0.2}] [expr {$vdd_y + 0.2}] [expr {$x + 0.2}] [expr {$y - 0.2}]
@@ -1047,7 +1065,7 @@ proc shaping_loop::supplies {side sign axis base} {
 
     # Run the comparator's substrate column on up to the vss tap rail
     set x [expr {$axis + $sign * 19.17}]
-    rect m1 [expr {$x - 0.18}] [expr {$base + 4.0}] [expr {$x + 0.18}] $vss_y
+    rect m1 [expr {$x - 0.18}] [expr {$base + 5.5}] [expr {$x + 0.18}] $vss_y
 }
 
 proc shaping_loop::draw {} {
@@ -1068,16 +1086,20 @@ proc shaping_loop::draw {} {
     # facing the integrator across two routing tracks
     set axis [expr {([lindex $at(top_n) 0] + [lindex $at(top_p) 0]) / 2.0}]
     set top_y -3.6
-    set int_y -4.2
-    set base [expr {$int_y - 5.0}]
+    set int_y -5.6
+    set base [expr {$int_y - 6.8}]
     box values 0 0 0 0
     getcell comparator child 0 0 parent $axis $base v
     identify xcomparator
+    foreach port {inp inn auxp auxn clk outp outn vdd} {
+        findlabel xcomparator/$port
+        set at([expr {$port eq "vdd" ? "comparator_vdd" : $port}]) [lrange [box values] 0 1]
+    }
 
     # Wire the two sides
     puts "shaping_loop: routing the inputs and supplies"
     foreach {side sign} {n -1 p 1} {
-        inputs $side $sign $axis $base $top_y $int_y
+        inputs $side $sign $axis $top_y $int_y
         supplies $side $sign $axis $base
     }
 
@@ -1090,9 +1112,9 @@ proc shaping_loop::draw {} {
     }
     pin vdd m2 {*}$at(vdd)
     pin vss m2 {*}$at(vss)
-    pin comp_clk m3 $axis [expr {$base - 18.35}]
-    pin outp m3 [expr {$axis - 10.3}] [expr {$base - 21.55}]
-    pin outn m3 [expr {$axis + 10.3}] [expr {$base - 21.55}]
+    pin comp_clk m3 {*}$at(clk)
+    pin outp m3 {*}$at(outp)
+    pin outn m3 {*}$at(outn)
 }
 
 # Draw and write the cells
