@@ -228,6 +228,22 @@ mirror-symmetric, and the drain tracks lie between two equal tail tracks. The of
 0.1 mV at the three corners, and the ±1 mV comparator testbench of the cell alone decides
 correctly at every corner.
 
+**The joined core had a 0.5 mV comparator offset again.** The aux track next to the device row
+coupled 0.92 fF to the tail against 0.26 fF for the other one, and the tail's fall at each
+decision moved it. Fix: vss shield tracks on both sides of the input tracks. A slow ramp of
+25 uV steps on the extracted cell then flipped the decision at +75 to +100 uV at tt and
+ss_cold.
+
+**The top-plate routes coupled 12 fF into the integrator nodes.** They ran 0.6 to 0.8 um from
+the integrator's tracks. Fix: 2 um of space, which leaves 6.2 fF and 5.9 fF on the two sides.
+
+**Still open: the clear leaves -150 uV on the extracted integrator.** The schematic leaves
+-1 uV. The clear switch's two terminals couple unequally to its own bottom plate and control
+nodes (2.9 fF against 1.0 fF for the bottom plate), so its edges push unequal charge into
+int_p and int_n. In plain and forced mode, which clear every conversion, this acts as a static
+offset of about 0.3 mV at tt. Symmetric tracks inside ``boosted_switch`` are the fix, not yet
+drawn.
+
 **Still open: forced mode on the extracted core at ss_cold.** The forced testbench answered 4 of
 6 decisions and its common mode reached -17.2 mV in the conversion that starts 100 mV low
 (2026-12-20). The extracted wiring adds about 84 fF to each integrator node and 4 fF to each

@@ -113,9 +113,10 @@ least 2 cycles while the bootstrap capacitors charge, then track with the integr
 | path | contents |
 |---|---|
 | `circuits/` | the four blocks (`bootstrap_switch`, `cdac`, `comparator`, `integrator`) and the levels `shaping_loop` and `hears_core`; `cdac.spice` is written by `scripts/make_cdac.py` |
+| `layout/` | `shaping_loop.tcl`, the Magic script that draws the comparator and the integrator from the kit's generators (`make layout`) |
 | `rtl/` | `hears_control.sv`, the controller, and `hears_cosim.sv`, its wrapper for d_cosim |
 | `benches/` | ngspice testbenches, the command testbenches (`forced_bench.py`, `noise_bench.py`) with their calculations, the run-cost reading, the controller harness and the common sources |
 | `scripts/` | generators and set-up |
 | `signoff/` | the configuration, the locked limits and the list of open items |
-| `tests/` | unit tests and the controller test |
-| `doc/` | the design review and the design notes |
+| `tests/` | unit tests, the controller test and the planted faults (`tests/faults/`) |
+| `doc/` | the design review, the design notes, the crossed-corner report and the layout picture |
