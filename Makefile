@@ -58,6 +58,8 @@ sim: rtl
 # that crashed or never started shows as a failure rather than as an old figure.
 crossings: rtl
 	rm -rf build/crossings
+	@mkdir -p build/crossings
+	git rev-parse --short HEAD > build/crossings/commit
 	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 	$(PYTHON) scripts/crossings_report.py --config $(CROSSING_CONFIG) --runs build/crossings $(CROSSING_BENCHES)
 

@@ -6,7 +6,6 @@ import csv
 import datetime
 import os
 import re
-import subprocess
 import sys
 import textwrap
 import tomllib
@@ -14,7 +13,7 @@ import tomllib
 NUMBER = r"[-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|nan|inf)"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
 CONDITION = re.compile(r"_([A-Za-z]\w*?)_([-+]?[\d.]+(?:[eE][-+]?\d+)?)")
-LOGS = ("run.log", "command.log")
+LOGS = ("run.log", "post.log", "command.log")
 TAIL_LINES = 12
 
 # figures without a row that are still worth a column
@@ -82,12 +81,12 @@ def runs_of(folder, corner):
 
 def read_run(path, where, rows_of_bench, figures_wanted, taken):
     """Return (cells, state, log lines or None, whether the run failed to give its figures)."""
-    log = None
+    logs = []
     for name in LOGS:
         if os.path.exists(os.path.join(path, name)):
             with open(os.path.join(path, name), errors="replace") as handle:
-                log = handle.read()
-            break
+                logs.append(handle.read())
+    log = "\n".join(logs) if logs else None
     if log is None:
         return ["none" for _ in figures_wanted], "failed: no log", ["(the run folder holds no log)"], True
 
@@ -144,8 +143,12 @@ def main():
         print(f"crossings: {values} is missing, so no run counts as taken")
 
     # name the run
-    git = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    commit = git.stdout.strip() or "unknown"
+    recorded = os.path.join(options.runs, "commit")
+    if os.path.exists(recorded):
+        with open(recorded) as handle:
+            commit = handle.read().strip() or "unknown"
+    else:
+        commit = "unknown (the runs recorded none)"
     stamp = os.path.getmtime(spec) if os.path.isdir(spec) else None
     date = datetime.date.fromtimestamp(stamp).isoformat() if stamp else "never (no runs were found)"
     source = "schematics with estimated wire loads" if not drawn else \

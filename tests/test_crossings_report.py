@@ -82,6 +82,16 @@ class Report(unittest.TestCase):
         self.assertEqual(state, "ran")
         self.assertFalse(bad)
 
+    def test_post_script_figures(self):
+        print("crossings: figures that a post script printed count with the deck's")
+        path = os.path.join(self.folder.name, "sf_low")
+        os.makedirs(path, exist_ok=True)
+        with open(os.path.join(path, "post.log"), "w") as handle:
+            handle.write("tran_iterations = 40000\n")
+        _, state, _, bad = self.run_with("line_error_lsb = 1\noffset_mv = 1\n")
+        self.assertEqual(state, "ran")
+        self.assertFalse(bad)
+
     def test_condition_folders(self):
         print("crossings: a folder with a temperature, and one of another corner")
         os.makedirs(os.path.join(self.folder.name, "sf_low_temp_85"))
