@@ -244,6 +244,17 @@ int_p and int_n. In plain and forced mode, which clear every conversion, this ac
 offset of about 0.3 mV at tt. Symmetric tracks inside ``boosted_switch`` are the fix, not yet
 drawn.
 
+**Still open: the extracted core's codes bow at mid-scale.** In the full run of 2026-12-20 the
+codes for -0.9, -0.45, 0, 0.45 and 0.9 V at tt were 17, 136, 255, 375 and 495, 0.5 to 1 LSB under
+the line at mid-scale, where the schematic gave 21, 139, 256, 372 and 490. Forced mode then
+answered 4, 5 and 4 of 6 at tt, ss_cold and ff_hot, and the shaping mean reached 1.375 LSB at
+ff_hot, because both rows take their levels from that line. Removing the six cross-coupled
+plate-select devices from the extracted netlist left the tt codes unchanged, so they are not the
+cause. The cause is not found yet.
+
+**Still open: the power testbench stops on the extracted core.** At tt it stopped with timestep
+too small at 3.31 us of 4.18 us. The schematic run went through.
+
 **Still open: forced mode on the extracted core at ss_cold.** The forced testbench answered 4 of
 6 decisions and its common mode reached -17.2 mV in the conversion that starts 100 mV low
 (2026-12-20). The extracted wiring adds about 84 fF to each integrator node and 4 fF to each
@@ -253,6 +264,16 @@ the decisions stayed at 4 of 6. The wrong decisions sit at the tester codes 64 a
 above the line, and the plain testbench at ss_cold shows why the second one is wrong: its codes
 for -0.9, -0.45, 0, 0.45 and 0.9 V are 17, 135, 255, 375 and 495, 1 to 1.5 LSB off the line at
 mid-scale, so a threshold one LSB from the line is no longer safe. The schematic had 0.5 LSB there.
+
+Crossed corners
+---------------
+
+``make crossings`` ran the comparator, plain, noise and stress testbenches on the extracted core
+at six crossings of process, supply, temperature and passives (runs of 2026-12-20, listed in the
+crossed-corner report). Every run converted and gave its figures. The comparator was slowest at
+ss_cold_bcs (4.07 ns against 5 ns), the plain line error stayed at 0.5 to 1 LSB, and the noise
+estimate at 61.9 to 66.6 uV. The one row missed there is device stress, at 1.34 to 1.45 V, which
+is open at the locked corners too. No crossing needed a row of its own.
 
 Controller test
 ---------------

@@ -24,51 +24,62 @@ its wire loads, and `hears` is `hears_core` with `hears_control`.
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads (no block is drawn yet),
-from the CI run of 2026-12-19 (`signoff run signoff/hears.toml` on a clean clone). Corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C); samples are the fixed-seed
-mismatch draws 1 to 3.
+The comparator and the integrator are drawn (`shaping_loop`, 130.7 um by 105.5 um, DRC-clean and
+LVS-matched), and every figure marked extracted comes from its extracted netlist in the converter,
+with the sampling switches and the DAC as schematics with estimated wire loads. The figures are
+from `signoff run signoff/hears.toml` of 2026-12-20 on commit 02100d1 (later commits change only
+documents and the pending list). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot
+(1.32 V, 85 C); samples are the fixed-seed mismatch draws 1 to 3.
 
-| figure | tt | ss_cold | ff_hot | limit | testbench |
-|---|---|---|---|---|---|
-| plain-mode line error, nominal | 0.75 LSB | 0.5 LSB | 0.5 LSB | 2 LSB | plain |
-| plain-mode line error, samples 1 to 3 | 0.75, 1.0, 1.5 LSB | 0.75, 0, 0.75 LSB | 0.5, 1.0, 0.5 LSB | 2 LSB | plain |
-| codes for -0.9 and 0.9 V, nominal | 21, 490 | 21, 490 | 21, 490 | 3 codes inside the range | plain |
-| plain-mode offset, samples 1 to 3 | 7.7, 17.3, 11.5 mV | 7.7, 17.3, 7.7 mV | 9.6, 13.5, 7.7 mV | 10 mV (stretch, missed) | plain |
-| forced-mode decisions | 6 of 6 | 6 of 6 | 6 of 6 | 6 of 6 | forced |
-| shaping-mode mean error at 0.3 V | 0.042 LSB | 0.042 LSB | 0.583 LSB | 1 LSB | shaping |
-| integrator peak | 1.98 mV | 1.73 mV | 1.50 mV | 50 mV | shaping |
-| integrator minus top-plate common mode | -1.91 mV | -2.88 mV | -1.99 mV | within 5 mV | shaping |
-| same, forced mode, one conversion starting 100 mV low | 2.82 mV | -4.11 mV | 3.39 mV | within 5 mV | forced |
-| code shift after power-up | 0 LSB | 0 LSB | 0 LSB | 1 LSB | startup |
-| comparator delay at 1 mV | 1.80 ns | 3.11 ns | 1.36 ns | 5 ns | comparator |
-| in-band noise at 85 C (estimate) | 67.1 uV | 64.2 uV | 69.9 uV | 150 uV | noise |
-| power, supply and reference | 10.7 uW (8.9 + 1.8) | | | 40 uW | power |
+| figure | tt | ss_cold | ff_hot | limit | testbench | from |
+|---|---|---|---|---|---|---|
+| plain-mode line error, nominal | 1.0 LSB | 1.0 LSB | 0.75 LSB | 2 LSB | plain | extracted |
+| plain-mode line error, samples 1 to 3 | 1.0, 1.5, 0.75 LSB | 0.5, 1.0, 0.5 LSB | 1.75, 1.0, 1.0 LSB | 2 LSB | plain | extracted |
+| codes for -0.9 and 0.9 V, nominal | 17, 495 | 17, 495 | 17, 496 | 3 codes inside the range | plain | extracted |
+| plain-mode offset, samples 1 to 3 | 13.2, 16.9, 0 mV | 11.3, 13.2, 1.9 mV | 15.0, 16.9, 1.9 mV | 10 mV (stretch, missed) | plain | extracted |
+| forced-mode decisions | 4 of 6 | 5 of 6 | 4 of 6 | 6 of 6 (open) | forced | extracted |
+| shaping-mode mean error at 0.3 V | 0.833 LSB | 0.417 LSB | 1.375 LSB | 1 LSB (open) | shaping | extracted |
+| integrator peak | 1.97 mV | 1.60 mV | 2.35 mV | 50 mV | shaping | extracted |
+| loop alpha from the residues | 0.7537 | 0.7553 | 0.7531 | | shaping | extracted |
+| integrator minus top-plate common mode | -4.74 mV | -10.79 mV | -3.91 mV | within 5 mV (open) | shaping | extracted |
+| same, forced mode, one conversion starting 100 mV low | -3.02 mV | -11.17 mV | -3.32 mV | within 5 mV (open) | forced | extracted |
+| code shift after power-up | 0 LSB | 0 LSB | 0 LSB | 1 LSB | startup | extracted |
+| comparator delay at 1 mV, in the converter | 2.20 ns | 4.10 ns | 1.66 ns | 5 ns | comparator | extracted |
+| comparator delay at 1 mV, shaping_loop alone | 2.16 ns | 4.02 ns | 1.61 ns | 5 ns | comparator (shaping_loop configuration) | extracted |
+| in-band noise at 85 C (estimate) | 64.1 uV | 61.3 uV | 66.8 uV | 150 uV | noise | extracted |
+| largest device stress held for 0.1 ns | 1.370 V | 1.381 V | 1.426 V | 1.32 V (open) | stress | extracted |
+| transient iterations, plain | 41,079 | 44,139 | 40,086 | 42,000 (open) | plain | extracted |
 
-The shaping-mode error at ff_hot is larger because that run's 0.9 V code was 491 instead of 490,
-which moves its line by half a code. The noise estimate is kT/C of the capacitances in the
-netlist (33.7 uV from sampling and 28.9 uV from the integrator at tt) and the comparator's
-held-bias `.noise` density, 447 uV rms for one decision at tt, shaped by the loop to 50.3 uV in
-band.
+The power testbench stopped with timestep too small at 3.31 us on the extracted core, so power has
+no figure from this run (10.7 uW on the schematic, 2026-12-19); the average up to the stop was
+12.9 uW. The noise estimate is kT/C of node capacitances that charge steps measure on the netlist
+under test (1.137 pF on a top plate and 3.438 pF on an integrator node at tt, 85 C), 33.0 uV from
+sampling and 28.4 uV from the integrator, with the comparator's held-bias `.noise` density shaped
+by the loop to 47.1 uV in band.
 
-Still open (see `signoff/pending`): the real-number model and its SNDR and agreement rows, the
-controller's model-based testbench and its flow, the drawn `shaping_loop`, the planned faults, the
-datasheet, and the testbenches' CPU time, which was 188 to 608 s against the 180 s aimed for in
-four CI runs. Start-up alone meets it, at 113 to 168 s, which is close enough to the limit that
-a slower or busier machine can miss it.
+The rows marked open are in `signoff/pending` with their reasons. On the schematic the core met
+forced mode, the shaping mean and both common-mode rows at every corner; the extracted core misses
+them because its codes for -0.9 to 0.9 V bow by up to 1 LSB at mid-scale and its share switches
+are weaker at ss_cold. The design notes give the attempts so far. The real-number model, the
+controller's model-based testbench, its flow and the datasheet are not built yet. The crossed
+corners (`doc/crossings.rst`) show no block that stops working outside the locked corners.
+
+![shaping_loop layout](doc/shaping_loop.png)
 
 ## Using it
 
 You need the tools of this machine kind: ngspice with its Icarus bridge for d_cosim, Icarus
-Verilog, Python 3 with NumPy, and `signoff`, the sign-off command that is installed with the
+Verilog, Magic with the kit's rc file, KLayout's Python module for the layout picture, Python 3
+with NumPy, and `signoff`, the sign-off command that is installed with the
 machine. The project needs `signoff`; only a run whose last line is SIGNOFF PASS is signed off.
 
     make sim        # converts -0.9, -0.45, 0, 0.45 and 0.9 V at the typical corner and prints the codes
     make test       # unit tests of the measurements, the controller test and the generated netlists
+    make layout     # draws shaping_loop in Magic into build/layout/shaping_loop.gds
     make crossings  # block testbenches at six crossed corners, outside CI, into doc/crossings.rst
 
 Each command first runs `scripts/deps.sh`, which checks the tools and installs what is missing.
-`.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`; it
+`.ci/run` runs `make test` and `make layout`, then `signoff run` on every configuration in `signoff/`; it
 prints the open items of `signoff/pending` at the end.
 
 ## Pins
