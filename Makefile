@@ -49,14 +49,14 @@ generated: deps
 	cmp build/generated/stress.sp benches/stress.sp
 
 # a few conversions at the typical corner
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim $(CONFIG) plain --corner tt --samples 0 --out build/sim
-	@grep -h -E '^(code_|line_error_lsb|offset_mv|tran_iterations)' build/sim/spec/plain/tt/run.log
+	@grep -h -E '^(code_|line_error_lsb|offset_mv|tran_iterations)' build/sim/spec/plain/tt/run.log build/sim/spec/plain/tt/post.log
 
 # block testbenches at the crossed corners, outside CI
 # Clear the old runs first and write the report even when signoff sim fails, so that a run
 # that crashed or never started shows as a failure rather than as an old figure.
-crossings: rtl
+crossings: rtl layout
 	rm -rf build/crossings
 	@mkdir -p build/crossings
 	git rev-parse --short HEAD > build/crossings/commit

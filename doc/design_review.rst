@@ -135,11 +135,12 @@ read again by one reviewer, whose cases continue the numbering.
      - Device stress was left open: 1.77 V on the share switch for 12 to 18 ns and 1.76 V on the
        clear switch at start-up, a like stress expected at every forced conversion.
      - costs reliability
-     - The boost plate of each integrator switch follows the lower terminal, its capacitor is
-       smaller, and the plate is grounded one gate after the link opens. The comparator's output
-       latch has no floating series node.
-     - stress testbench and project row ``device_stress`` at every corner; ff_hot is still
-       open, see the pending list
+     - The boost plate of each integrator switch follows the lower terminal and is grounded one
+       gate after the link opens, and the comparator's output latch has no floating series node.
+       A smaller boost capacitor met the rule at tt and ss_cold but broke forced mode at ss_cold,
+       so it was not kept.
+     - stress testbench and project row ``device_stress`` at every corner; open at every corner
+       (1.37 to 1.43 V on the extracted core), see the pending list and the design notes
    * - 15
      - The noise testbench read capacitances from ``cap_cmim`` lines with typed per-area values,
        which miss the parasitics of an extracted core.
