@@ -6,11 +6,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hears.toml
 RTL := rtl/hears_control.sv rtl/hears_cosim.sv
 COSIM := build/rtl/hears_cosim.vvp
+MODEL_TB := rtl/hears_control.sv model/hears_core_model.sv model/hears_model_tb.sv
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ss_cold_high,ff_hot_low,sf_low,fs_low,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES ?= comparator plain noise stress
 
-.PHONY: all deps rtl layout generated sim crossings test unit rtl-test clean
+.PHONY: all deps rtl model-tb layout generated sim crossings test unit rtl-test clean
 
 all: rtl
 
@@ -28,6 +29,13 @@ rtl: $(COSIM)
 $(COSIM): $(RTL) | deps
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# controller around the real-number model of the core
+model-tb: build/model/hears_model_tb.vvp
+
+build/model/hears_model_tb.vvp: $(MODEL_TB) | deps
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $(MODEL_TB)
 
 # drawn shaping loop
 layout: build/layout/shaping_loop.gds
