@@ -115,7 +115,10 @@ module hears_model_tb;
     // The ramp starts at the sampling instant of the first written conversion, which is known
     // once the first conversion has sampled.
     real first_sample = -1.0;
-    always @(negedge sample) if (first_sample < 0.0) first_sample = $realtime;
+    initial begin
+        wait (sample === 1'b1);
+        @(negedge sample) first_sample = $realtime;
+    end
 
     function automatic real ramp_value(input real time_ns);
         real start;
