@@ -63,6 +63,15 @@ crossings: rtl layout
 	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 	$(PYTHON) scripts/crossings_report.py --config $(CROSSING_CONFIG) --runs build/crossings $(CROSSING_BENCHES)
 
+# datasheet plots from the model at one signoff run's parameters
+MODEL_PARAMETERS ?= build/signoff/hears/spec/model/tt/model_parameters.txt
+SIGNOFF_RUNS ?= build/signoff/hears
+
+.PHONY: plots
+
+plots: model-tb deps
+	$(PYTHON) doc/make_plots.py --parameters $(MODEL_PARAMETERS) --tb build/model/hears_model_tb.vvp --runs $(SIGNOFF_RUNS)
+
 test: unit rtl-test generated
 
 unit: deps

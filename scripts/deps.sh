@@ -38,6 +38,10 @@ if ! python3 -c 'import numpy' 2>/dev/null; then
     echo "deps: installing numpy"
     python3 -m pip install --quiet numpy
 fi
+if ! python3 -c 'import matplotlib' 2>/dev/null; then
+    echo "deps: installing matplotlib"
+    python3 -m pip install --quiet matplotlib
+fi
 
 if ! command -v signoff >/dev/null 2>&1; then
     echo "deps: the signoff command is missing; it is installed with the machine, not by this project" >&2
