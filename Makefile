@@ -74,11 +74,13 @@ crossings: rtl layout
 # datasheet plots from the model at one signoff run's parameters
 MODEL_PARAMETERS ?= build/signoff/hears/spec/model/tt/model_parameters.txt
 SIGNOFF_RUNS ?= build/signoff/hears
+PLOT_JOBS ?= 1
 
 .PHONY: plots
 
 plots: model-tb deps
-	$(PYTHON) doc/make_plots.py --parameters $(MODEL_PARAMETERS) --tb build/model/hears_model_tb.vvp --runs $(SIGNOFF_RUNS)
+	$(PYTHON) doc/make_plots.py --parameters $(MODEL_PARAMETERS) --tb build/model/hears_model_tb.vvp \
+		--runs $(SIGNOFF_RUNS) --jobs $(PLOT_JOBS)
 
 test: unit rtl-test generated
 

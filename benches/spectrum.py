@@ -125,31 +125,44 @@ def sndr(codes, signal_bin):
     return 10 * math.log10(signal / noise)
 
 
-def read_codes(path):
-    """Codes from a model testbench file of 'time_ns code' lines that ends with 'conversions = N'."""
+def read_codes(path, output=None):
+    """Codes from a model testbench file of 'time_ns code' lines, checked against its count.
+
+    The count is a last line 'conversions = N' in the file or, when the testbench's printed
+    output is given, in that output, where the testbench prints it. Both must match if both exist.
+    """
     with open(path, encoding="ascii") as handle:
         lines = handle.read().splitlines()
     if not lines:
         raise ValueError(f"{path} is empty")
 
-    # read the trailer
+    # read the counts
+    counts = []
     trailer = COUNT_LINE.match(lines[-1])
-    if not trailer:
+    if trailer:
+        counts.append(int(trailer.group(1)))
+        lines = lines[:-1]
+    if output is not None:
+        printed = output.strip().splitlines()
+        summary = COUNT_LINE.match(printed[-1]) if printed else None
+        if not summary:
+            raise ValueError("the testbench output does not end with 'conversions = N', so the run did not finish")
+        counts.append(int(summary.group(1)))
+    if not counts:
         raise ValueError(f"{path} does not end with a 'conversions = N' line, so the run did not finish")
-    expected = int(trailer.group(1))
 
     # read the codes
     times = []
     codes = []
-    for number, line in enumerate(lines[:-1], start=1):
+    for number, line in enumerate(lines, start=1):
         match = CODE_LINE.match(line)
         if not match:
             raise ValueError(f"{path} line {number} is not 'time_ns code': {line!r}")
         times.append(float(match.group(1)))
         codes.append(int(match.group(2)))
-    if len(codes) != expected:
-        raise ValueError(f"{path} holds {len(codes)} codes but says conversions = {expected}")
-    if expected == 0:
+    if any(count != len(codes) for count in counts):
+        raise ValueError(f"{path} holds {len(codes)} codes but the count says {' and '.join(map(str, counts))}")
+    if not codes:
         raise ValueError(f"{path} holds no conversions")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError(f"{path} has times that do not rise")

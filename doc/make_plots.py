@@ -151,7 +151,7 @@ class Model:
             tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
             raise PlotError(f"the model run {name} failed (exit {result.returncode}):\n{tail}")
         try:
-            codes = spectrum.read_codes(codes_path)
+            codes = spectrum.read_codes(codes_path, result.stdout)
         except (OSError, ValueError) as error:
             raise PlotError(f"the model run {name} left no usable codes: {error}") from error
         if codes.size != conversions:
@@ -230,7 +230,12 @@ def plot_sweep(path, x, values, xlabel, title, caption, logarithmic=False):
     figure, (axes,) = new_figure()
     axes.plot(x, values, marker="o", color="tab:blue")
     if logarithmic:
+        from matplotlib.ticker import ScalarFormatter
         axes.set_xscale("log")
+        axes.xaxis.set_major_formatter(ScalarFormatter())
+
+    # keep a span of tens of dB, so that a few tenths do not fill the plot
+    axes.set_ylim(10 * math.floor(min(values) / 10 - 0.5), 10 * math.ceil(max(values) / 10 + 0.5))
     axes.set_xlabel(xlabel)
     axes.set_ylabel("SNDR (dB)")
     axes.set_title(title)

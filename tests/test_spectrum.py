@@ -140,6 +140,23 @@ class CodeFile(unittest.TestCase):
             with self.subTest(name), self.assertRaises(ValueError):
                 spectrum.read_codes(os.path.join(CASES, name))
 
+    def test_count_from_output(self):
+        print("spectrum: a file of bare code lines reads with the testbench's printed count, and fails without it")
+        path = os.path.join(CASES, "codes_unfinished.txt")
+        output = "hears_core_model: seed 1, noise on\nconversions = 3\n"
+        self.assertEqual(spectrum.read_codes(path, output).tolist(), [255, 301, 17])
+        for printed in ("conversions = 4\n", "hears_core_model: seed 1, noise on\n", "",
+                        "conversions = 3\nFATAL: stopped\n"):
+            with self.subTest(printed=printed), self.assertRaises(ValueError):
+                spectrum.read_codes(path, printed)
+
+    def test_both_counts_must_match(self):
+        print("spectrum: a count in the file and a printed count must agree")
+        path = os.path.join(CASES, "codes_five.txt")
+        self.assertEqual(len(spectrum.read_codes(path, "conversions = 5\n")), 5)
+        with self.assertRaises(ValueError):
+            spectrum.read_codes(path, "conversions = 6\n")
+
     def test_missing_file(self):
         print("spectrum: a missing file fails")
         with self.assertRaises(OSError):
