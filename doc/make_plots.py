@@ -145,7 +145,7 @@ class Model:
         command = ["vvp", "-n", str(self.testbench), f"+params={self.parameters}", f"+codes={codes_path}",
                    f"+seed={self.seed}", "+noise=1", f"+conversions={conversions}"]
         command += [f"+{key}={value}" for key, value in plusargs.items()]
-        result = subprocess.run(command, capture_output=True, text=True, check=False)
+        result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, check=False)
         (self.folder / f"{name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
         if result.returncode != 0 or SIMULATOR_ERROR.search(result.stdout + result.stderr):
             tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
