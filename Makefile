@@ -10,7 +10,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ss_cold_high,ff_hot_low,sf_low,fs_low,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES ?= comparator plain noise stress
 
-.PHONY: all deps rtl layout generated sim crossings test unit rtl-test clean
+.PHONY: all deps rtl layout generated sim crossings flow test unit rtl-test clean
 
 all: rtl
 
@@ -62,6 +62,10 @@ crossings: rtl layout
 	git rev-parse --short HEAD > build/crossings/commit
 	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 	$(PYTHON) scripts/crossings_report.py --config $(CROSSING_CONFIG) --runs build/crossings $(CROSSING_BENCHES)
+
+# route the controller through the stock OpenROAD flow, outside CI
+flow: deps
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) benches/flow_bench.py
 
 test: unit rtl-test generated
 
