@@ -11,7 +11,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ss_cold_high,ff_hot_low,sf_low,fs_low,ss_cold_bcs,ff_hot_wcs
 CROSSING_BENCHES ?= comparator plain noise stress
 
-.PHONY: all deps rtl model-tb layout generated sim crossings test unit rtl-test clean
+.PHONY: all deps rtl model-tb layout generated sim crossings flow test unit rtl-test clean
 
 all: rtl
 
@@ -81,6 +81,10 @@ PLOT_JOBS ?= 1
 plots: model-tb deps
 	$(PYTHON) doc/make_plots.py --parameters $(MODEL_PARAMETERS) --tb build/model/hears_model_tb.vvp \
 		--runs $(SIGNOFF_RUNS) --jobs $(PLOT_JOBS)
+
+# route the controller through the stock OpenROAD flow, outside CI
+flow: deps
+	SIGNOFF_DIR=$(CURDIR)/build/flow $(PYTHON) benches/flow_bench.py
 
 test: unit rtl-test generated
 
