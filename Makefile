@@ -55,6 +55,8 @@ generated: deps
 	cmp build/generated/cdac.spice circuits/cdac.spice
 	$(PYTHON) scripts/make_stress_deck.py --out build/generated/stress.sp
 	cmp build/generated/stress.sp benches/stress.sp
+	$(PYTHON) scripts/make_model_deck.py --out build/generated/model_blocks.sp
+	cmp build/generated/model_blocks.sp benches/model_blocks.sp
 
 # a few conversions at the typical corner
 sim: rtl layout

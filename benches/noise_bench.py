@@ -18,9 +18,8 @@ from command_bench import corner, prepare, readings, run, simulate
 OVERSAMPLING = 8
 
 
-def main():
-    root, header, netlist_path, folder = corner()
-    temperature = float(os.environ["SIGNOFF_TEMP"])
+def measure(root, header, netlist_path, folder):
+    """Capacitances, integration time, gain ratio and the comparator's density at the held bias."""
 
     # node capacitances of one side from charge steps
     with open("benches/noise_capacitance.sp", encoding="ascii") as handle:
@@ -49,11 +48,22 @@ def main():
     if data.shape[1] < 2:
         raise ValueError("density.txt has no value column")
     frequency, spectrum = data[:, 0], data[:, 1]
+    comparing, decision = noise_math.comparator_noise(frequency, spectrum ** 2, integration_time, alpha,
+                                                      gain_ratio, OVERSAMPLING)
+    return {"top": top, "integrator": integrator, "integration_time": integration_time,
+            "gain_ratio": gain_ratio, "comparator": comparing, "decision": decision}
+
+
+def main():
+    root, header, netlist_path, folder = corner()
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    held = measure(root, header, netlist_path, folder)
+    top, integrator = held["top"], held["integrator"]
+    integration_time, gain_ratio = held["integration_time"], held["gain_ratio"]
+    comparing, decision = held["comparator"], held["decision"]
 
     sampling = noise_math.sampling_noise(top, temperature, OVERSAMPLING)
     integrating = noise_math.integrator_noise(top, integrator, gain_ratio, temperature, OVERSAMPLING)
-    comparing, decision = noise_math.comparator_noise(frequency, spectrum ** 2, integration_time, alpha,
-                                                      gain_ratio, OVERSAMPLING)
     inband = noise_math.total(sampling, integrating, comparing)
 
     print("noise: every figure below is an estimate from capacitances and a held-bias .noise")

@@ -70,6 +70,10 @@ echo "code_p090 = $&code_p090"
 echo "line_error_lsb = $&line_error_lsb"
 echo "offset_mv = $&offset_mv"
 
+* one DAC unit's capacitance, which the model testbench's block runs must draw alike
+let unit_ff = @c.xadc.xcore.xdac_p.xch8_0.c1[capacitance]*1e15
+echo "unit_ff = $&unit_ff"
+
 * run cost, read by the post script
 rusage traniter
 rusage trantime

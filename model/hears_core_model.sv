@@ -32,6 +32,7 @@ module hears_core_model (
     real balance_input [1:9];
     real balance_error [1:9];
     real alpha;
+    real feedthrough;
     real gain;
     real offset;
     real noise_sample;
@@ -45,6 +46,7 @@ module hears_core_model (
     // loop state, differential volts
     real held = 0.0;        // Vs, the top plates with the DAC at rest
     real integrator = 0.0;  // Vint
+    real last_top = 0.0;    // Vtop when the open integrator last followed it
     logic decision;
 
     // last known level of each control input
@@ -208,6 +210,7 @@ module hears_core_model (
             balance_error[point] = lookup($sformatf("balance_error_%0d", point));
         end
         alpha = lookup("alpha");
+        feedthrough = lookup("feedthrough");
         gain = lookup("gain");
         offset = lookup("offset");
         noise_sample = lookup("noise_sample");
@@ -352,8 +355,22 @@ module hears_core_model (
                 end
             end
             share_level = share;
+            last_top = top();
         end
     end
+
+    // Vint follows each move of the top plates by the feedthrough of the open share switches
+    // and the wiring between the two nodes, whenever the integrator is neither shared nor cleared.
+    always @(vinp, vinn, held, up_level, down_level, residue_p_level, residue_n_level, sample_level) begin
+        follow_top();
+    end
+
+    task automatic follow_top();
+        real now;
+        now = top();
+        if (share_level === 1'b0 && clear_level === 1'b0) integrator += feedthrough * (now - last_top);
+        last_top = now;
+    endtask
 
     always @(clear) begin
         if (!level_known(clear)) begin
@@ -380,6 +397,7 @@ module hears_core_model (
             $display("balance_error_%0d = %.9g", point, balance_error[point]);
         end
         $display("alpha = %.9g", alpha);
+        $display("feedthrough = %.9g", feedthrough);
         $display("gain = %.9g", gain);
         $display("offset = %.9g", offset);
         $display("noise_sample = %.9g", noise_sample);

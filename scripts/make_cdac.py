@@ -7,6 +7,10 @@ import pathlib
 UNIT = "w=1.14u l=1.14u"
 UNIT_REASON = "kit minimum, 2.13 fF, 0.88% mismatch"
 BITS = range(8, 0, -1)
+SIDE_UNITS = 512
+
+# units in each half of each bit; dummies fill the side to SIDE_UNITS
+HALF_UNITS = {8: 128, 7: 64, 6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1}
 
 # driver widths for each half, by units driven (NMOS, PMOS)
 DRIVERS = {
@@ -62,7 +66,7 @@ def netlist():
         "* at vrefn takes it through one more inverter.",
     ]
     for bit in BITS:
-        units = 2 ** (bit - 1)
+        units = HALF_UNITS[bit]
         half(lines, bit, "h", units, f"down{bit}")
         half(lines, bit, "l", units, f"up{bit}")
 
@@ -70,8 +74,13 @@ def netlist():
     lines += reference_inverter("resr", "residue", "bres", 1)
     lines.append(f"xcres top bres cap_cmim {UNIT}   ; {UNIT_REASON}")
 
-    lines += ["", "* dummy unit"]
-    lines.append(f"xcdummy top vrefn cap_cmim {UNIT}   ; {UNIT_REASON}")
+    dummies = SIDE_UNITS - 1 - 2 * sum(HALF_UNITS.values())
+    if dummies < 0:
+        raise SystemExit(f"make_cdac: the bits hold {-dummies} units too many for {SIDE_UNITS}")
+    lines += ["", "* dummy unit" if dummies == 1 else "* dummy units"]
+    for index in range(dummies):
+        name = "xcdummy" if index == 0 else f"xcdummy_{index}"
+        lines.append(f"{name} top vrefn cap_cmim {UNIT}   ; {UNIT_REASON}")
     lines += [".ends cdac", ""]
     return "\n".join(lines)
 
@@ -82,8 +91,8 @@ def main():
     args = parser.parse_args()
     text = netlist()
     units = text.count("cap_cmim")
-    if units != 512:
-        raise SystemExit(f"make_cdac: {units} units, expected 512")
+    if units != SIDE_UNITS:
+        raise SystemExit(f"make_cdac: {units} units, expected {SIDE_UNITS}")
     pathlib.Path(args.out).write_text(text)
     print(f"make_cdac: wrote {args.out} with {units} units")
 

@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Write benches/model_blocks.sp, the block runs that give the model its DAC, sampling and leak."""
+
+import argparse
+import pathlib
+
+TICK_NS = 7.8125
+EDGE_NS = 0.1
+PROBE_NS = 0.2
+BITS = range(8, 0, -1)
+CONTROLS = (["sample", "comp_clk"] + [f"up{bit}" for bit in BITS] + [f"down{bit}" for bit in BITS]
+            + ["residue_p", "residue_n", "share", "clear"])
+NODES = ["top_p", "top_n", "int_p", "int_n"]
+
+# start-up: switches off while their boost capacitors charge, then tracking with the share on
+START_TICKS = 8
+TRACK_TICKS = 12
+
+# bit weights: every bit line is raised and lowered in turn, two ticks apart
+STEP_TICKS = 2
+WEIGHT_LINES = [line for bit in BITS for line in (f"down{bit}", f"up{bit}")] + ["residue_p", "residue_n"]
+
+# integrator leak: loaded with one input, shared with the top plates holding another
+ALPHA_LOAD = 0.06
+ALPHA_SAMPLE = -0.06
+SHARE_TICKS = 4
+
+# input-to-balance error: the converter's hold from sampling to its ninth decision (cycles 6 to 23)
+BALANCE_INPUTS = [-0.9 + 0.225 * index for index in range(9)]
+BALANCE_TRACK_TICKS = 6
+BALANCE_HOLD_TICKS = 34
+BALANCE_DAC_TICKS = 2
+# Codes per volt that the drawn core gives (about 265.6): only a code near balance is needed,
+# because the error is taken against the weights that this run measures.
+CODES_PER_VOLT = 265.6
+
+
+def balance_code(volts):
+    """The converter's eight DAC bits for an input, from its nominal gain."""
+    code = int(round(255.5 + volts * CODES_PER_VOLT))
+    return min(max(code, 0), 511) >> 1
+
+
+class Schedule:
+    """Control levels tick by tick, the input in volts, and the probe times."""
+
+    def __init__(self):
+        self.levels = {name: [(0, 0)] for name in CONTROLS}
+        self.inputs = [(0, 0.0)]
+        self.probes = []
+        self.tick = 0
+
+    def set(self, **levels):
+        for name, level in levels.items():
+            if self.levels[name][-1][1] != level:
+                self.levels[name].append((self.tick, level))
+
+    def drive(self, volts):
+        self.inputs.append((self.tick, volts))
+
+    def probe(self, name):
+        self.probes.append((name, self.tick))
+
+    def wait(self, ticks):
+        self.tick += ticks
+
+
+def schedule():
+    plan = Schedule()
+
+    # start-up
+    plan.wait(START_TICKS)
+    plan.set(sample=1, share=1)
+    plan.wait(TRACK_TICKS)
+    plan.set(share=0)
+    plan.wait(2)
+    plan.set(sample=0)
+    plan.wait(2)
+
+    # bit weights, each line up and down
+    index = 0
+    for line in WEIGHT_LINES:
+        for level in (1, 0):
+            plan.probe(f"w{index:02d}")
+            plan.set(**{line: level})
+            plan.wait(STEP_TICKS)
+            index += 1
+    plan.probe(f"w{index:02d}")
+
+    # integrator leak
+    plan.drive(ALPHA_LOAD)
+    plan.set(sample=1, share=1)
+    plan.wait(TRACK_TICKS)
+    plan.set(share=0)
+    plan.wait(1)
+    plan.drive(ALPHA_SAMPLE)
+    plan.wait(7)
+    plan.set(sample=0)
+    plan.wait(2)
+    plan.probe("share_before")
+    plan.set(share=1)
+    plan.wait(SHARE_TICKS)
+    plan.set(share=0)
+    plan.wait(2)
+    plan.probe("share_after")
+
+    # input-to-balance error, nine inputs
+    for index, volts in enumerate(BALANCE_INPUTS):
+        plan.drive(volts)
+        plan.set(sample=1, residue_p=0, residue_n=0, **{f"up{bit}": 0 for bit in BITS},
+                 **{f"down{bit}": 0 for bit in BITS})
+        plan.wait(BALANCE_TRACK_TICKS)
+        plan.set(sample=0)
+        plan.wait(BALANCE_DAC_TICKS)
+        code = balance_code(volts)
+        plan.set(**{f"down{bit}": (code >> (bit - 1)) & 1 for bit in BITS},
+                 **{f"up{bit}": 1 - ((code >> (bit - 1)) & 1) for bit in BITS})
+        plan.wait(BALANCE_HOLD_TICKS - BALANCE_DAC_TICKS)
+        plan.probe(f"b{index}")
+        plan.wait(0)
+
+    plan.wait(1)
+    return plan
+
+
+def ns(ticks):
+    return ticks * TICK_NS
+
+
+def control_source(name, changes):
+    points = ["0 0"]
+    for tick, level in changes[1:]:
+        before = 0 if level else 1
+        points.append(f"{ns(tick):.4f}n {before}")
+        points.append(f"{ns(tick) + EDGE_NS:.4f}n {level}")
+    if len(points) == 1:
+        return [f"v{name} {name} 0 0"]
+    lines = [f"v{name} {name}_level 0 pwl("]
+    for start in range(0, len(points), 6):
+        lines.append("+ " + " ".join(points[start:start + 6]))
+    lines[-1] += ")"
+    lines.append(f"b{name} {name} 0 v = {{vdd}}*v({name}_level)")
+    return lines
+
+
+def input_source(changes):
+    points = ["0 0"]
+    level = 0.0
+    for tick, volts in changes[1:]:
+        points.append(f"{ns(tick):.4f}n {level:.4f}")
+        points.append(f"{ns(tick) + 1:.4f}n {volts:.4f}")
+        level = volts
+    lines = ["vdiff diff 0 pwl("]
+    for start in range(0, len(points), 6):
+        lines.append("+ " + " ".join(points[start:start + 6]))
+    lines[-1] += ")"
+    return lines
+
+
+def deck():
+    plan = schedule()
+    stop = ns(plan.tick)
+    lines = [
+        "HEARS block runs for the real-number model (generated by scripts/make_model_deck.py)",
+        ".include $ROOT/circuits/hears_core.spice",
+        "",
+        "* The whole core in the converter's instance order, so that every unit draws the mismatch",
+        "* that it draws in the converter. Testbench sources with 100 ps edges stand in for the",
+        "* controller, and the comparator stays in reset, connected to the top plates.",
+        "vdd vdd 0 pwl(0 0 10n {vdd})",
+        "vrefp_source vrefp_s 0 pwl(0 0 10n {vref})",
+        "rrefp vrefp_s vrefp 50",
+        "vrefn_source vrefn_s 0 0",
+        "rrefn vrefn_s vrefn 50",
+        "vcm cm 0 pwl(0 0 10n {vcm})",
+        "",
+        "* input through 1 kohm a side",
+    ]
+    lines += input_source(plan.inputs)
+    lines += [
+        "bsource_p vinp_s 0 v = v(cm)*(1 + v(diff)/(2*{vcm}))",
+        "bsource_n vinn_s 0 v = v(cm)*(1 - v(diff)/(2*{vcm}))",
+        "rsource_p vinp_s vinp 1k",
+        "rsource_n vinn_s vinn 1k",
+        "",
+        "* controls",
+    ]
+    for name in CONTROLS:
+        lines += control_source(name, plan.levels[name])
+    lines += [
+        "",
+        "xcore vinp vinn vrefp vrefn sample comp_clk",
+        "+ up8 up7 up6 up5 up4 up3 up2 up1 down8 down7 down6 down5 down4 down3 down2 down1",
+        "+ residue_p residue_n share clear outp outn vdd 0 hears_core",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"xcore.{node}" for node in NODES) + " diff",
+        f"tran 50p {stop:.4f}n 0 2n uic",
+        "",
+        "* one DAC unit's capacitance, to show the mismatch draw that this run shares with the converter",
+        "let unit_ff = @c.xcore.xdac_p.xch8_0.c1[capacitance]*1e15",
+        'echo "unit_ff = $&unit_ff"',
+        "",
+        "* every node just before each change",
+    ]
+    for name, tick in plan.probes:
+        time = f"{ns(tick) - PROBE_NS:.4f}n"
+        for node in NODES:
+            lines.append(f"meas tran {name}_{node} find v(xcore.{node}) at={time}")
+        if name.startswith("b"):
+            lines.append(f"meas tran {name}_input find v(diff) at={time}")
+    lines += [
+        "",
+        "* run cost",
+        "rusage traniter",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="benches/model_blocks.sp")
+    args = parser.parse_args()
+    pathlib.Path(args.out).write_text(deck())
+    print(f"make_model_deck: wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
