@@ -147,9 +147,9 @@ module logic_bench;
 
         // switches, clock and strobe
         expect_clock = forced ? cycle == 9 : (cycle % 2 == 1 && cycle >= 7 && cycle <= 23);
-        expect_share = forced ? cycle <= 4 : (cycle == 25 || cycle == 26);
+        expect_share = forced ? cycle <= 4 : (!plain_mode && (cycle == 25 || cycle == 26));
         expect_clear = forced ? (cycle >= 5 && cycle <= 7)
-                              : ((plain_mode && cycle >= 28) || (settle && cycle >= 1 && cycle <= 5));
+                              : ((plain_mode && cycle >= 1) || (settle && cycle >= 1 && cycle <= 5));
         check(sample === (cycle <= 5), $sformatf("%s: sample %b", where, sample));
         check(comp_clk === expect_clock, $sformatf("%s: comp_clk %b", where, comp_clk));
         check(share === expect_share, $sformatf("%s: share %b", where, share));

@@ -141,11 +141,14 @@ module hears_control (
 
             // integrator: forced mode reconnects it while tracking so that its common mode is restored,
             // then clears it before its one decision in cycle 9
+            // Plain mode never shares and holds the integrator cleared from cycle 1 on, because an
+            // open integrator follows the top plates through the off share switches and would add
+            // g times that feedthrough to every decision.
             share <= (phase_next == TRACK)
                      || (run_next && (forced_next ? (cycle_next <= 5'd4)
-                                                  : (cycle_next == 5'd25 || cycle_next == 5'd26)));
+                                                  : (!plain_next && (cycle_next == 5'd25 || cycle_next == 5'd26))));
             clear <= run_next && (forced_next ? (cycle_next >= 5'd5 && cycle_next <= 5'd7)
-                                              : ((plain_next && cycle_next >= 5'd28)
+                                              : ((plain_next && cycle_next >= 5'd1)
                                                  || (settle_next && cycle_next >= 5'd1 && cycle_next <= 5'd5)));
 
             // DAC rests at mid reference until the sampling instant

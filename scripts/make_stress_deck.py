@@ -52,8 +52,8 @@ def conversion_levels(mode, code, settle, dac):
             levels["clear"] = int(5 <= cycle <= 7)
         else:
             levels["comp_clk"] = int(cycle % 2 == 1 and 7 <= cycle <= 23)
-            levels["share"] = int(cycle in (25, 26))
-            levels["clear"] = int((mode == "plain" and cycle >= 28) or (settle and 1 <= cycle <= 5))
+            levels["share"] = int(mode != "plain" and cycle in (25, 26))
+            levels["clear"] = int((mode == "plain" and cycle >= 1) or (settle and 1 <= cycle <= 5))
         cycles.append(levels)
     return cycles, dac
 

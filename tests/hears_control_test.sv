@@ -126,7 +126,8 @@ module hears_control_test;
             @(negedge clk);
         end
         while (sample) @(negedge clk);
-        check(!clear, "clear over by the sampling instant");
+        if (plain) check(clear, "plain mode holds the integrator cleared at the sampling instant");
+        else check(!clear, "clear over by the sampling instant");
 
         $display("control test: plain conversions");
         input_lsb = 0.3;
@@ -137,7 +138,7 @@ module hears_control_test;
         expect_code(-255.7, 0);
         expect_code(255.7, 511);
         expect_code(77.2, 333);
-        check(shares_after_sample == 2, "plain mode shares the residue");
+        check(shares_after_sample == 0, "plain mode never shares");
 
         $display("control test: shaping after plain clears first");
         plain = 1'b0;
