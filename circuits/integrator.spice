@@ -57,9 +57,9 @@ xmbbp bottom inner_b b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1         ; mirrors xm
 * Start-up and forced mode join nodes up to 1.1 V apart. Linked to their midpoint, the plate
 * would lift the gate 1.77 V above the lower one, so these paths pull it to the lower terminal.
 xmxa1 bottom inner xa vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; link enable, minimum so that its channel charge barely kicks the plate
-xmxa2 xa b a vss sg13_lv_nmos w=1u l=0.5u ng=1                ; on once b lies 0.4 V above a and outpulls xmbap, 4 fF on each node
+xmxa2 xa b a vss sg13_lv_nmos w=0.3u l=0.13u ng=1              ; on once b lies a threshold above a and outpulls xmbap; small, as its gate sits on a top plate
 xmxb1 bottom inner xb vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; mirrors xmxa1
-xmxb2 xb a b vss sg13_lv_nmos w=1u l=0.5u ng=1                ; mirrors xmxa2
+xmxb2 xb a b vss sg13_lv_nmos w=0.3u l=0.13u ng=1              ; mirrors xmxa2
 xmbo bottom ground vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1        ; minimum, slow enough for the gate to follow the plate down
 
 * recharge the top plate and pass it to the gate

@@ -409,7 +409,7 @@ namespace eval integrator {
     variable size [dict create \
         msw {0.5 0.13} mban1 {0.15 0.13} mban2 {0.15 0.13} mbap {0.3 0.13} \
         mbbn1 {0.15 0.13} mbbn2 {0.15 0.13} mbbp {0.3 0.13} mbo {0.15 0.13} \
-        mxa1 {0.15 0.13} mxa2 {1 0.5} mxb1 {0.15 0.13} mxb2 {1 0.5} \
+        mxa1 {0.15 0.13} mxa2 {0.3 0.13} mxb1 {0.15 0.13} mxb2 {0.3 0.13} \
         mtc {0.15 0.13} mtg {0.15 0.13} mzv {0.15 0.13} mzn {0.15 0.13} mzp {0.15 0.13} \
         mgc {0.15 0.13} mgn {0.3 0.13} mgp {0.3 0.13} \
         md1s {0.15 3} md1n {0.15 0.13} md1p {0.15 0.13} md1r {0.15 1} \
