@@ -244,16 +244,25 @@ int_p and int_n. In plain and forced mode, which clear every conversion, this ac
 offset of about 0.3 mV at tt. Symmetric tracks inside ``boosted_switch`` are the fix, not yet
 drawn.
 
-**Still open: the extracted core's codes bow at mid-scale.** In the full run of 2026-12-20 the
-codes for -0.9, -0.45, 0, 0.45 and 0.9 V at tt were 17, 136, 255, 375 and 495, 0.5 to 1 LSB under
-the line at mid-scale, where the schematic gave 21, 139, 256, 372 and 490. Forced mode then
-answered 4, 5 and 4 of 6 at tt, ss_cold and ff_hot, and the shaping mean reached 1.375 LSB at
-ff_hot, because both rows take their levels from that line. Removing the six cross-coupled
-plate-select devices from the extracted netlist left the tt codes unchanged, so they are not the
-cause. The cause is not found yet.
+**The extracted core's plain codes lay off the line.** In the full run of 2026-12-20 the codes for
+-0.9, -0.45, 0, 0.45 and 0.9 V at tt were 17, 136, 255, 375 and 495, where the model with the
+block runs' weights gave 15, 135, 255, 375 and 496. Forced mode answered 4, 5 and 4 of 6 at tt,
+ss_cold and ff_hot, and the shaping mean reached 1.375 LSB at ff_hot, because both rows take
+their levels from the line through the -0.9 and 0.9 V codes. Cause: the open integrator follows
+the top plates by 0.20 % (the route coupling of 6.2 fF and the off share switch), and the aux pair
+weights that by g = 3. A conversion whose integrator was cleared while its top plates tracked the
+input, as the first one after reset is, therefore saw 0.6 % more DAC gain, 2 LSB at -0.9 V, and
+the other conversions did not. A transient of the first conversion showed the integrator
+climbing from -0.2 to 1.8 mV as the DAC brought the top plates back from -0.9 V. Fix: in plain
+mode the controller never shares and holds the integrator cleared from cycle 1 on, and the model
+takes the feedthrough from its weight steps. At tt the plain codes became 15, 136, 255, 375 and
+496, forced mode answered 6 of 6 at tt and ff_hot, and the plain testbench took 37,813
+iterations instead of 41,079, because the share switches no longer toggle in plain mode.
 
-**Still open: the power testbench stops on the extracted core.** At tt it stopped with timestep
-too small at 3.31 us of 4.18 us. The schematic run went through.
+**The power testbench stopped on the extracted core.** At tt it stopped with timestep too small
+at 3.31 us of 4.18 us, and at 103,454 iterations it was far over its 42,000 in any case. Fix: the
+testbench converts four times and averages the three conversions after the first, which clears
+the integrator (13.05 uW at tt in 32,977 iterations, 2026-12-20).
 
 **Still open: forced mode on the extracted core at ss_cold.** The forced testbench answered 4 of
 6 decisions and its common mode reached -17.2 mV in the conversion that starts 100 mV low

@@ -91,7 +91,7 @@ prints the open items of `signoff/pending` at the end.
 | vdd, vss | supply | 1.08 to 1.32 V, -40 to 85 C |
 | clk | in | 64 MHz, 32 cycles a conversion |
 | rst_n | in | reset, active low |
-| plain | in | high: every residue is cleared after its share, so the core is a plain Nyquist SAR for code-density tests |
+| plain | in | high: the integrator is held cleared and never shares, so the core is a plain Nyquist SAR for code-density tests |
 | force, tcode[8:0] | in | force high: the DAC takes tcode against the sampled input and the comparator decides once |
 | code[8:0], valid | out | offset-binary code (0 for -1.0 V, 511 for +1.0 V), and its strobe in cycles 27 to 31 |
 | decision | out | forced mode: 1 when the input lies above the centre of tcode's level |
@@ -106,16 +106,17 @@ In the controller the force pin is the port `force_mode`, because `force` is a V
 | 6 | the switches open (sampling instant) |
 | 7, 9, ... 23 | comparator clock high, decisions 1 to 9 |
 | 8, 10, ... 24 | decision taken, DAC bit (or the half-LSB residue unit) set |
-| 25, 26 | the integrator shares the residue |
-| 27 to 31 | code valid; plain mode clears the integrator in cycles 28 to 31 |
+| 25, 26 | the integrator shares the residue (shaping mode) |
+| 27 to 31 | code valid |
 
 Forced mode is specified for tester codes whose level lies within 0.9 V of the input, which a
 code-transition test never leaves. The whole of tcode lands at once, so each top plate moves by
 half of the input's distance from that level, and a farther code would drive the plates past the
 rails. Forced mode sets the whole DAC from tcode in cycle 7, connects the integrator to the tracking top
 plates in cycles 0 to 4 and clears it in cycles 5 to 7, so that its common mode is set again every
-conversion, and decides once in cycle 9. A conversion that follows reset or a change of plain or
-force clears the integrator in cycles 1 to 5. After reset the sampling switches stay off for at
+conversion, and decides once in cycle 9. Plain mode holds the integrator cleared from cycle 1 to 31, because an open integrator
+follows the top plates by 0.2 % and the aux pair would add three times that to every decision.
+A conversion that follows reset or a change of plain or force clears the integrator in cycles 1 to 5. After reset the sampling switches stay off for at
 least 2 cycles while the bootstrap capacitors charge, then track with the integrator connected for
 6 cycles before the first conversion.
 
