@@ -274,6 +274,32 @@ above the line, and the plain testbench at ss_cold shows why the second one is w
 for -0.9, -0.45, 0, 0.45 and 0.9 V are 17, 135, 255, 375 and 495, 1 to 1.5 LSB off the line at
 mid-scale, so a threshold one LSB from the line is no longer safe. The schematic had 0.5 LSB there.
 
+Real-number model
+-----------------
+
+The model testbench takes every parameter from block runs of the whole core at the run's corner
+and sample, and converts 8192 times in Icarus.
+
+**The model missed 66 dB in four of the nine mismatch draws.** The first run of every corner and
+sample (2026-12-20) gave 64.2, 68.3 and 64.6 dB at tt, 66.7, 70.3 and 66.9 dB at ss_cold and
+63.2, 66.6 and 63.4 dB at ff_hot, and 66.9 dB at ff_hot without mismatch. The third harmonic of
+the 40 kHz tone, which falls in the band at 120 kHz, made up 80 to 90 % of the error power. Two
+causes added up. The DAC's mismatch bends the transfer curve by about 0.5 mV in the worst draws,
+and the input-to-balance error bent it by -0.85 and +0.68 mV at -0.9 and +0.9 V at tt and by
+-1.37 and +1.21 mV at ff_hot. Model runs with the same parameters showed that the second cause
+alone decided the row: without the balance error every draw gave 69 dB or more, while DAC units
+of four times the area with the balance error still missed at ff_hot. Block runs at ff_hot then
+located the bend. It stayed with the hold shortened to six ticks, so it is no leakage; it
+stayed with the comparator's main-pair gates tied to 0.6 V; it went when the shaping loop's
+top-plate pins were tied to 0.6 V, and when the four plate-select devices of the share switches
+(``xmxa2`` and ``xmxb2``, 1 um by 0.5 um) were removed. Their gates sit on a top plate or an
+integrator node, and a channel forms whenever a top plate sits a threshold or more above the
+integrator, as it does while it holds an input near full scale. That is a nonlinear capacitance
+of about 4 fF on each plate.
+Fix: 0.3 um by 0.13 um devices, with a similar pull and 13 times less gate area. The balance error
+fell to 0.36 mV or less and became nearly linear, and the model gave 68.4 to 73.4 dB at every
+corner and sample (worst at ff_hot sample 1, 2026-12-20).
+
 Crossed corners
 ---------------
 
