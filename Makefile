@@ -58,10 +58,11 @@ generated: deps
 	$(PYTHON) scripts/make_model_deck.py --out build/generated/model_blocks.sp
 	cmp build/generated/model_blocks.sp benches/model_blocks.sp
 
-# a few conversions at the typical corner
+# a few conversions at the typical corner, and the model's SNDR there
 sim: rtl layout
-	$(SIGNOFF) sim $(CONFIG) plain --corner tt --samples 0 --out build/sim
+	$(SIGNOFF) sim $(CONFIG) plain model --corner tt --samples 0 -j 2 --out build/sim
 	@grep -h -E '^(code_|line_error_lsb|offset_mv|tran_iterations)' build/sim/spec/plain/tt/run.log build/sim/spec/plain/tt/post.log
+	@grep -h -E '^(sndr_db|dnl_lsb|inl_lsb) =' build/sim/spec/model/tt/command.log
 
 # block testbenches at the crossed corners, outside CI
 # Clear the old runs first and write the report even when signoff sim fails, so that a run

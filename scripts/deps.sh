@@ -43,6 +43,18 @@ if ! python3 -c 'import matplotlib' 2>/dev/null; then
     python3 -m pip install --quiet matplotlib
 fi
 
+# the controller's place and route uses the stock OpenROAD flow of this machine
+for tool in yosys openroad klayout; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "deps: $tool is missing; the OpenROAD flow comes with the machine, not with this project" >&2
+        exit 1
+    fi
+done
+if [ ! -f "${FLOW_HOME:-/nonexistent}/Makefile" ]; then
+    echo "deps: FLOW_HOME does not hold the OpenROAD flow's Makefile" >&2
+    exit 1
+fi
+
 if ! command -v signoff >/dev/null 2>&1; then
     echo "deps: the signoff command is missing; it is installed with the machine, not by this project" >&2
     exit 1

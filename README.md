@@ -69,13 +69,16 @@ corners (`doc/crossings.rst`) show no block that stops working outside the locke
 ## Using it
 
 You need the tools of this machine kind: ngspice with its Icarus bridge for d_cosim, Icarus
-Verilog, Magic with the kit's rc file, KLayout's Python module for the layout picture, Python 3
-with NumPy, and `signoff`, the sign-off command that is installed with the
-machine. The project needs `signoff`; only a run whose last line is SIGNOFF PASS is signed off.
+Verilog, Magic with the kit's rc file, KLayout's Python module for the layout picture, the
+OpenROAD flow scripts with Yosys, OpenROAD and KLayout (`FLOW_HOME`), Python 3 with NumPy and
+Matplotlib, and `signoff`, the sign-off command that is installed with the machine. The project needs `signoff`; only a run whose last line is SIGNOFF PASS is signed off.
 
     make sim        # converts -0.9, -0.45, 0, 0.45 and 0.9 V at the typical corner and prints the codes
+                    # and the real-number model's SNDR at the typical corner
     make test       # unit tests of the measurements, the controller test and the generated netlists
     make layout     # draws shaping_loop in Magic into build/layout/shaping_loop.gds
+    make flow       # routes the controller through the stock OpenROAD flow into build/flow
+    make plots      # the datasheet's plots from the model, after a signoff run (doc/*.png)
     make crossings  # block testbenches at six crossed corners, outside CI, into doc/crossings.rst
 
 Each command first runs `scripts/deps.sh`, which checks the tools and installs what is missing.
@@ -127,8 +130,10 @@ least 2 cycles while the bootstrap capacitors charge, then track with the integr
 | `circuits/` | the four blocks (`bootstrap_switch`, `cdac`, `comparator`, `integrator`) and the levels `shaping_loop` and `hears_core`; `cdac.spice` is written by `scripts/make_cdac.py` |
 | `layout/` | `shaping_loop.tcl`, the Magic script that draws the comparator and the integrator from the kit's generators (`make layout`) |
 | `rtl/` | `hears_control.sv`, the controller, and `hears_cosim.sv`, its wrapper for d_cosim |
-| `benches/` | ngspice testbenches, the command testbenches (`forced_bench.py`, `noise_bench.py`) with their calculations, the run-cost reading, the controller harness and the common sources |
+| `model/` | `hears_core_model.sv`, the real-number model of `hears_core`, and `hears_model_tb.sv`, its testbench with the controller |
+| `flow/` | the controller's `config.mk` and SDC for the stock OpenROAD flow on sg13g2_stdcell |
+| `benches/` | ngspice testbenches, the command testbenches (forced, noise, model, agreement, logic, flow) with their measurements, the run-cost reading, the controller harness and the common sources |
 | `scripts/` | generators and set-up |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | unit tests, the controller test and the planted faults (`tests/faults/`) |
-| `doc/` | the design review, the design notes, the crossed-corner report and the layout picture |
+| `doc/` | the datasheet and its plots (`make_plots.py`), the design review, the design notes, the crossed-corner report and the layout picture |
