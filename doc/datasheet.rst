@@ -8,7 +8,7 @@ plates of a differential binary DAC of cap_cmim units. After nine decisions and 
 the top plates hold the residue, which a passive integrator takes in after each conversion, and
 a StrongARM comparator adds the integrator's voltage, three times weighted, to the next
 conversion's residue. The quantization error is therefore shaped by 1 - 0.75 z^-1, and the
-in-band SNDR of the real-number model reaches @SNDR_TT@ dB at the typical corner.
+in-band SNDR of the real-number model reaches 73.4 dB at the typical corner without mismatch and at least 68.4 dB at every corner with the mismatch draw.
 
 Every figure in this datasheet names its source. *Model* figures come from the real-number
 model with parameters from block runs of the whole core at the same corner and mismatch draw.
@@ -101,19 +101,222 @@ that level, and a farther code would drive the plates past the rails.
 Performance
 -----------
 
-@TABLE@
+The table gives every row of the specification and the project's own rows. Samples are the
+fixed-seed mismatch draws 1 to 3; a range lists the three samples. *Extracted* means the core
+with ``shaping_loop`` from its extracted layout and the sampling switches and the DAC from their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 14 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source
+   * - Model SNDR, -1 dBFS at 39.8 kHz, samples 1 to 3
+     - 68.66, 73.32, 69.25 dB
+     - 69.13, 72.62, 69.66 dB
+     - 68.41, 73.19, 68.93 dB
+     - 66 dB min (72 dB stretch)
+     - model
+   * - Model SNDR, no mismatch
+     - 73.36 dB
+     -
+     -
+     -
+     - model
+   * - Model against transistors, plain codes
+     - 0 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB max
+     - model, extracted
+   * - Model against transistors, four shaping codes
+     - 0 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB max (project)
+     - model, extracted
+   * - Model DNL, plain-mode code density
+     - 0.234 LSB
+     -
+     -
+     - 0.5 LSB max (project)
+     - model
+   * - Plain-mode line error (codes at -0.45, 0, 0.45 V)
+     - 0.5 LSB
+     - 0.5 LSB
+     - 0.75 LSB
+     - 2 LSB max
+     - extracted
+   * - Same, samples 1 to 3
+     - 0.5, 0.5, 0.5 LSB
+     - 0.5, 0.5, 0.5 LSB
+     - 0, 0.5, 0 LSB
+     - 2 LSB max
+     - extracted
+   * - Plain-mode offset, samples 1 to 3
+     - 3.8, 18.8, 7.5 mV
+     - 1.9, 15.1, 5.6 mV
+     - 5.6, 22.5, 5.6 mV
+     - 10 mV (stretch, missed)
+     - extracted
+   * - Forced-mode decisions
+     - 6 of 6
+     - 4 of 6
+     - 5 of 6
+     - 6 of 6 (open)
+     - extracted
+   * - Shaping-mode mean error at 0.3 V
+     - 0.083 LSB
+     - 0 LSB
+     - 0.5 LSB
+     - 1 LSB max
+     - extracted
+   * - Integrator peak, shaping
+     - 1.52 mV
+     - 1.56 mV
+     - 1.70 mV
+     - 50 mV max
+     - extracted
+   * - Integrator minus top-plate common mode
+     - -3.76 mV
+     - -12.80 mV
+     - -3.53 mV
+     - ±5 mV (project, open)
+     - extracted
+   * - Same, forced mode
+     - -3.07 mV
+     - -10.92 mV
+     - -3.44 mV
+     - ±5 mV (project, open)
+     - extracted
+   * - Code shift after power-up
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 1 LSB max
+     - extracted
+   * - Comparator delay at 1 mV
+     - 2.20 ns
+     - 4.10 ns
+     - 1.60 ns
+     - 5 ns max
+     - extracted
+   * - In-band noise at 85 C (estimate)
+     - 64.1 uV
+     - 61.3 uV
+     - 66.9 uV
+     - 150 uV max
+     - extracted
+   * - Power, supply and reference, 2 MS/s
+     - 13.0 uW
+     -
+     -
+     - 40 uW max
+     - extracted
+   * - Largest device stress held 0.1 ns
+     - 1.390 V
+     - 1.415 V
+     - 1.428 V
+     - 1.32 V max (project, open)
+     - extracted
+   * - Controller bench failures, unknown outputs after reset
+     - 0, 0
+     -
+     -
+     - 0, 0
+     - controller around the model
+   * - Controller flow: violations, setup slack, hold slack
+     - 0, 10.55 ns, 0.13 ns
+     -
+     -
+     - 0, 0 ns min, 0 ns min
+     - routed controller, slow and fast
+   * - Transient iterations: plain, forced, shaping, start-up, power
+     - 37,713, 42,501, 93,186, 23,809, 32,748
+     - 40,934, 44,417, 99,672, 25,993
+     - 36,786, 41,421, 91,190, 23,237
+     - 42,000 max each (project)
+     - extracted
+
+The model's parameters at tt are: alpha 0.7535, g 3.041, offset -0.26 mV, feedthrough from the top
+plates into the open integrator 0.18 %, and a balance error under 0.36 mV over ±0.9 V at every
+corner and sample. One DAC unit is 2.1318 fF at tt; the plain testbench and the model's block
+runs draw the same value at every corner and sample, which shows that they share one mismatch
+draw. The flow's slacks are the worst of the slow corner (1.08 V, 125 C: setup 10.55 ns, hold
+0.38 ns) and the fast corner (1.32 V, -40 C: setup 11.67 ns, hold 0.13 ns) with a 5 % derate.
 
 Noise and power
 ---------------
 
-@NOISE_POWER@
+The in-band noise at 85 C is an estimate from the top-plate and integrator capacitances that
+charge steps measure on the netlist (1.134 pF and 3.433 pF at tt) and the comparator's
+held-bias ``.noise`` density: 33.0 uV from sampling, 28.4 uV from the integrator's shares (times
+g) and 47.1 uV from the comparator after shaping, 64.1 uV in all. The comparator's noise is
+419 uV rms a decision at the input, which the loop shapes by 1 - 0.75 z^-1.
+
+Power at tt and 2 MS/s is 11.0 uW from vdd and 2.0 uW from the reference, 13.0 uW in all,
+averaged over three shaping conversions of a 0.8 V, 31.25 kHz sine. The controller is not
+included.
 
 Plots
 -----
 
-@PLOTS@
+The plots are made by ``make plots`` (``doc/make_plots.py``) from the model parameter file that
+the model testbench wrote at tt without mismatch, and from the noise and power runs, all from
+the signoff run named above. The model runs take noise seed 1.
+
+.. image:: model_spectrum.png
+
+The spectrum of 8192 conversions of a -1 dBFS sine at 39.8 kHz shows the first-order shaped
+noise rising above the band. SNDR is 73.1 dB in this run, against 73.36 dB in the model
+testbench, whose amplitude is rounded to 0.8913 V. A change that small moves the quantization
+pattern, and with it the result, by a few tenths of a dB.
+
+.. image:: model_sndr_frequency.png
+
+SNDR stays between 73.2 and 73.9 dB for tones from 5 to 120 kHz.
+
+.. image:: model_sndr_amplitude.png
+
+SNDR rises about 6 dB for each 6 dB of input up to -6 dBFS (68.6 dB). At 0 dBFS (1.0 V peak)
+it falls to 41.5 dB: the DAC's top-plate parasitics leave a code range of about ±0.96 V, so a
+full-scale sine clips. Keep the input at -1 dBFS or below.
+
+.. image:: model_code_density.png
+
+A plain-mode ramp of ±1.02 V over 32768 conversions gives at most 0.14 LSB of DNL and 0.13 LSB of
+INL.
+
+.. image:: noise_breakdown.png
+
+.. image:: power_breakdown.png
+
+.. image:: shaping_loop.png
+
+The comparator and the integrator (``shaping_loop``, 128.5 um by 105.5 um, 13,555 um2) are drawn by
+``layout/shaping_loop.tcl`` from the kit's device generators. The picture is made by
+``scripts/layout_png.py``.
 
 Open items
 ----------
 
-@OPEN@
+These rows are not met yet and stand in ``signoff/pending`` with their reasons:
+
+- Forced mode decides 4 of 6 at ss_cold and 5 of 6 at ff_hot. The wrong answers sit one LSB
+  inside the levels of tester codes 64 and 448, so at those codes forced mode's threshold lies up
+  to 1 LSB off the plain-mode line.
+- The integrator's common mode sits 12.8 mV (shaping) and 10.9 mV (forced) below the top plates'
+  at ss_cold, against ±5 mV.
+- Device stress reaches 1.39 to 1.43 V against 1.32 V.
+- The forced and shaping testbenches take more than 42,000 transient iterations.
+
+The DAC and the sampling switches are not drawn, so their wiring is estimated. The flow's
+unrouted-net count finds nets with no wire at all, and a net routed only in part would not be
+counted. The flow's timing uses the routed design's single typical extraction at both corners.
+Crossed corners of process, supply, temperature and passives were run once on an earlier
+design (``doc/crossings.rst``) and were not repeated for this one.

@@ -268,11 +268,12 @@ the integrator (13.05 uW at tt in 32,977 iterations, 2026-12-20).
 6 decisions and its common mode reached -17.2 mV in the conversion that starts 100 mV low
 (2026-12-20). The extracted wiring adds about 84 fF to each integrator node and 4 fF to each
 switch's boosted gate, which lowers the boost by about 0.07 V where the switch is weakest. A
-fifth share cycle (cycles 0 to 4) brought the common mode to -11.2 mV, still outside 5 mV, and
-the decisions stayed at 4 of 6. The wrong decisions sit at the tester codes 64 and 256 one LSB
-above the line, and the plain testbench at ss_cold shows why the second one is wrong: its codes
-for -0.9, -0.45, 0, 0.45 and 0.9 V are 17, 135, 255, 375 and 495, 1 to 1.5 LSB off the line at
-mid-scale, so a threshold one LSB from the line is no longer safe. The schematic had 0.5 LSB there.
+fifth share cycle (cycles 0 to 4) brought the common mode to -11.2 mV, still outside 5 mV. With
+the integrator held cleared in plain mode and the smaller plate-select devices, the signoff run
+of 2026-12-20 gave 6, 4 and 5 of 6 at tt, ss_cold and ff_hot and -10.9 mV at ss_cold. The wrong
+answers are the decisions one LSB above code 64 and one LSB below code 448, so at ss_cold forced
+mode's threshold at ±0.72 V lies about 1 LSB outside the plain-mode line, a gain difference of
+about 0.5 %. Its cause is not found yet.
 
 Real-number model
 -----------------

@@ -24,45 +24,34 @@ its wire loads, and `hears` is `hears_core` with `hears_control`.
 
 ## Results
 
-The comparator and the integrator are drawn (`shaping_loop`, 130.7 um by 105.5 um, DRC-clean and
-LVS-matched), and every figure marked extracted comes from its extracted netlist in the converter,
-with the sampling switches and the DAC as schematics with estimated wire loads. The figures are
-from `signoff run signoff/hears.toml` of 2026-12-20 on commit 02100d1 (later commits change only
-documents and the pending list). Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot
-(1.32 V, 85 C); samples are the fixed-seed mismatch draws 1 to 3.
+The datasheet (`doc/datasheet.rst`) gives every row at every corner with its plots. The
+figures below are from `signoff run signoff/hears.toml` of @RUN@. *Extracted* figures
+simulate the comparator and the integrator (`shaping_loop`, 128.5 um by 105.5 um, DRC-clean and
+LVS-matched) from their extracted layout, with the sampling switches and the DAC as schematics
+with estimated wire loads; *model* figures come from the real-number model with parameters from
+block runs of the whole core at the same corner and mismatch draw. Corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C); samples are the fixed-seed mismatch draws 1
+to 3.
 
-| figure | tt | ss_cold | ff_hot | limit | testbench | from |
-|---|---|---|---|---|---|---|
-| plain-mode line error, nominal | 1.0 LSB | 1.0 LSB | 0.75 LSB | 2 LSB | plain | extracted |
-| plain-mode line error, samples 1 to 3 | 1.0, 1.5, 0.75 LSB | 0.5, 1.0, 0.5 LSB | 1.75, 1.0, 1.0 LSB | 2 LSB | plain | extracted |
-| codes for -0.9 and 0.9 V, nominal | 17, 495 | 17, 495 | 17, 496 | 3 codes inside the range | plain | extracted |
-| plain-mode offset, samples 1 to 3 | 13.2, 16.9, 0 mV | 11.3, 13.2, 1.9 mV | 15.0, 16.9, 1.9 mV | 10 mV (stretch, missed) | plain | extracted |
-| forced-mode decisions | 4 of 6 | 5 of 6 | 4 of 6 | 6 of 6 (open) | forced | extracted |
-| shaping-mode mean error at 0.3 V | 0.833 LSB | 0.417 LSB | 1.375 LSB | 1 LSB (open) | shaping | extracted |
-| integrator peak | 1.97 mV | 1.60 mV | 2.35 mV | 50 mV | shaping | extracted |
-| loop alpha from the residues | 0.7537 | 0.7553 | 0.7531 | | shaping | extracted |
-| integrator minus top-plate common mode | -4.74 mV | -10.79 mV | -3.91 mV | within 5 mV (open) | shaping | extracted |
-| same, forced mode, one conversion starting 100 mV low | -3.02 mV | -11.17 mV | -3.32 mV | within 5 mV (open) | forced | extracted |
-| code shift after power-up | 0 LSB | 0 LSB | 0 LSB | 1 LSB | startup | extracted |
-| comparator delay at 1 mV, in the converter | 2.20 ns | 4.10 ns | 1.66 ns | 5 ns | comparator | extracted |
-| comparator delay at 1 mV, shaping_loop alone | 2.16 ns | 4.02 ns | 1.61 ns | 5 ns | comparator (shaping_loop configuration) | extracted |
-| in-band noise at 85 C (estimate) | 64.1 uV | 61.3 uV | 66.8 uV | 150 uV | noise | extracted |
-| largest device stress held for 0.1 ns | 1.370 V | 1.381 V | 1.426 V | 1.32 V (open) | stress | extracted |
-| transient iterations, plain | 41,079 | 44,139 | 40,086 | 42,000 (open) | plain | extracted |
+| figure | tt | ss_cold | ff_hot | limit | from |
+|---|---|---|---|---|---|
+| model SNDR, -1 dBFS at 39.8 kHz, samples 1 to 3 | 68.66, 73.32, 69.25 dB | 69.13, 72.62, 69.66 dB | 68.41, 73.19, 68.93 dB | 66 dB | model |
+| model against transistors, plain and shaping codes | 0, 0 LSB | 1, 1 LSB | 1, 1 LSB | 1 LSB | model, extracted |
+| plain-mode line error, nominal and samples | 0.5 LSB | 0.5 LSB | 0 to 0.75 LSB | 2 LSB | extracted |
+| forced-mode decisions | 6 of 6 | 4 of 6 | 5 of 6 | 6 of 6 (open) | extracted |
+| shaping-mode mean error at 0.3 V | 0.083 LSB | 0 LSB | 0.5 LSB | 1 LSB | extracted |
+| comparator delay at 1 mV | 2.20 ns | 4.10 ns | 1.60 ns | 5 ns | extracted |
+| in-band noise at 85 C (estimate) | 64.1 uV | 61.3 uV | 66.9 uV | 150 uV | extracted |
+| power at 2 MS/s | 13.0 uW | | | 40 uW | extracted |
+| largest device stress | 1.390 V | 1.415 V | 1.428 V | 1.32 V (open) | extracted |
+| controller bench, reset test | 0 failures, 0 unknown outputs | | | 0 | model |
+| controller flow, slow and fast with 5% derate | 0 violations, setup 10.55 ns, hold 0.13 ns | | | 0, 0 ns, 0 ns | routed controller |
 
-The power testbench stopped with timestep too small at 3.31 us on the extracted core, so power has
-no figure from this run (10.7 uW on the schematic, 2026-12-19); the average up to the stop was
-12.9 uW. The noise estimate is kT/C of node capacitances that charge steps measure on the netlist
-under test (1.137 pF on a top plate and 3.438 pF on an integrator node at tt, 85 C), 33.0 uV from
-sampling and 28.4 uV from the integrator, with the comparator's held-bias `.noise` density shaped
-by the loop to 47.1 uV in band.
-
-The rows marked open are in `signoff/pending` with their reasons. On the schematic the core met
-forced mode, the shaping mean and both common-mode rows at every corner; the extracted core misses
-them because its codes for -0.9 to 0.9 V bow by up to 1 LSB at mid-scale and its share switches
-are weaker at ss_cold. The design notes give the attempts so far. The real-number model, the
-controller's model-based testbench, its flow and the datasheet are not built yet. The crossed
-corners (`doc/crossings.rst`) show no block that stops working outside the locked corners.
+The rows marked open, the integrator's common mode at ss_cold and the transient iteration counts
+of the forced and shaping testbenches are in `signoff/pending` with their reasons, and the design
+notes give the attempts so far. The four planted faults (a DAC bit with the wrong unit count, the
+controller sharing the residue in forced mode, a main-pair finger on the opposite top plate, and
+a mistyped integrator unit) are caught by their rows.
 
 ![shaping_loop layout](doc/shaping_loop.png)
 
