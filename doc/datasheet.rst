@@ -8,7 +8,8 @@ plates of a differential binary DAC of cap_cmim units. After nine decisions and 
 the top plates hold the residue, which a passive integrator takes in after each conversion, and
 a StrongARM comparator adds the integrator's voltage, three times weighted, to the next
 conversion's residue. The quantization error is therefore shaped by 1 - 0.75 z^-1, and the
-in-band SNDR of the real-number model reaches 73.4 dB at the typical corner without mismatch and at least 68.4 dB at every corner with the mismatch draw.
+in-band SNDR of the real-number model reaches 73.4 dB at the typical corner without mismatch,
+and at least 68.4 dB at every corner with the mismatch draw.
 
 Every figure in this datasheet names its source. *Model* figures come from the real-number
 model with parameters from block runs of the whole core at the same corner and mismatch draw.
@@ -307,9 +308,9 @@ Open items
 
 These rows are not met yet and stand in ``signoff/pending`` with their reasons:
 
-- Forced mode decides 4 of 6 at ss_cold and 5 of 6 at ff_hot. The wrong answers sit one LSB
-  inside the levels of tester codes 64 and 448, so at those codes forced mode's threshold lies up
-  to 1 LSB off the plain-mode line.
+- Forced mode decides 4 of 6 at ss_cold and 5 of 6 at ff_hot. The wrong answers are the
+  decisions one LSB above the level of tester code 64 and one LSB below that of code 448, so
+  there forced mode's threshold lies up to 1 LSB closer to mid-scale than the plain-mode line.
 - The integrator's common mode sits 12.8 mV (shaping) and 10.9 mV (forced) below the top plates'
   at ss_cold, against ±5 mV.
 - Device stress reaches 1.39 to 1.43 V against 1.32 V.

@@ -272,8 +272,8 @@ fifth share cycle (cycles 0 to 4) brought the common mode to -11.2 mV, still out
 the integrator held cleared in plain mode and the smaller plate-select devices, the signoff run
 of 2026-12-20 gave 6, 4 and 5 of 6 at tt, ss_cold and ff_hot and -10.9 mV at ss_cold. The wrong
 answers are the decisions one LSB above code 64 and one LSB below code 448, so at ss_cold forced
-mode's threshold at ±0.72 V lies about 1 LSB outside the plain-mode line, a gain difference of
-about 0.5 %. Its cause is not found yet.
+mode's threshold at ±0.72 V lies about 1 LSB closer to mid-scale than the plain-mode line, a
+gain difference of about 0.5 %. Its cause is not found yet.
 
 Real-number model
 -----------------
