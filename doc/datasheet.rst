@@ -18,7 +18,8 @@ integrator (``shaping_loop``) are simulated from their extracted layout and the 
 switches and the DAC from their schematics with estimated wire loads. Noise is an estimate from
 ``.noise`` and capacitances measured on the netlist, because ngspice's devices are silent in a
 transient. Unless a row says otherwise, the figures are from ``signoff run
-signoff/hears.toml`` of @RUN@.
+signoff/hears.toml`` in the continuous-integration run of commit 8a74b9f on a clean clone,
+2026-12-20. Later commits change only documents, plots and the wording of the pending list.
 
 Pins
 ----
@@ -268,8 +269,9 @@ Plots
 -----
 
 The plots are made by ``make plots`` (``doc/make_plots.py``) from the model parameter file that
-the model testbench wrote at tt without mismatch, and from the noise and power runs, all from
-the signoff run named above. The model runs take noise seed 1.
+the model testbench wrote at tt without mismatch, and from the noise and power runs. They were
+made from a signoff run of the same design in the working tree, whose parameter file and
+figures are equal to those of the run named above. The model runs take noise seed 1.
 
 .. image:: model_spectrum.png
 
