@@ -68,7 +68,7 @@ def main():
         "+stimulus=ramp", "+plain=1", f"+amplitude={RAMP_AMPLITUDE}", f"+conversions={CONVERSIONS}"])
     linearity = code_density.linearity(ramp)
 
-    print("model: every figure below comes from the real-number model with these block-run parameters")
+    print("model: the block runs' parameters on the core, then the real-number model's figures")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
     print(f"unit_ff = {unit:.4f}")
