@@ -286,9 +286,10 @@ SNDR stays between 73.2 and 73.9 dB for tones from 5 to 120 kHz.
 
 .. image:: model_sndr_amplitude.png
 
-SNDR rises about 6 dB for each 6 dB of input up to -6 dBFS (68.6 dB). At 0 dBFS (1.0 V peak)
-it falls to 41.5 dB: the DAC's top-plate parasitics leave a code range of about ±0.96 V, so a
-full-scale sine clips. Keep the input at -1 dBFS or below.
+SNDR rises about 6 dB for each 6 dB of input, from 17.2 dB at -60 dBFS to 68.6 dB at -6 dBFS,
+71.5 dB at -3 dBFS and 73.1 dB at -1 dBFS. At 0 dBFS (1.0 V peak) it falls to 41.5 dB: the DAC's
+top-plate parasitics leave a code range of about ±0.96 V, so a full-scale sine clips. Keep the
+input at -1 dBFS or below.
 
 .. image:: model_code_density.png
 

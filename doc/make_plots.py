@@ -25,7 +25,8 @@ DISCARD = 16
 TONE = 40e3
 LEVEL_DBFS = -1.0
 SWEEP_FREQUENCIES = numpy.geomspace(5e3, 120e3, 8)
-SWEEP_LEVELS = numpy.arange(-60.0, 0.1, 6.0)
+# 6 dB steps, with -3 and -1 dBFS to show the peak before the code range clips
+SWEEP_LEVELS = numpy.sort(numpy.concatenate([numpy.arange(-60.0, 0.1, 6.0), [-3.0, -1.0]]))
 
 # The ramp overdrives each end by about 5 LSB and gives about 63 hits a code.
 RAMP_AMPLITUDE = 1.02
