@@ -18,8 +18,8 @@ integrator (``shaping_loop``) are simulated from their extracted layout and the 
 switches and the DAC from their schematics with estimated wire loads. Noise is an estimate from
 ``.noise`` and capacitances measured on the netlist, because ngspice's devices are silent in a
 transient. Unless a row says otherwise, the figures are from ``signoff run
-signoff/hears.toml`` in the continuous-integration run of commit 8a74b9f on a clean clone,
-2026-12-20. Later commits change only documents, plots and the wording of the pending list.
+signoff/hears.toml`` in the continuous-integration run of commit 43ad9a3 on a clean clone,
+2026-12-20. Later commits change only documents, the plots and the plot generator's amplitude steps.
 
 Pins
 ----

@@ -25,8 +25,9 @@ its wire loads, and `hears` is `hears_core` with `hears_control`.
 ## Results
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner with its plots. The
-figures below are from `signoff run signoff/hears.toml` in the continuous-integration run of commit 8a74b9f on a
-clean clone, 2026-12-20 (later commits change only documents, plots and the wording of the pending list). *Extracted* figures
+figures below are from `signoff run signoff/hears.toml` in the continuous-integration run of commit 43ad9a3 on a
+clean clone, 2026-12-20 (later commits change only documents, the plots and the plot generator's
+amplitude steps). *Extracted* figures
 simulate the comparator and the integrator (`shaping_loop`, 128.5 um by 105.5 um, DRC-clean and
 LVS-matched) from their extracted layout, with the sampling switches and the DAC as schematics
 with estimated wire loads; *model* figures come from the real-number model with parameters from
