@@ -122,12 +122,26 @@ def leak(values):
     return alpha
 
 
+def search_probes(values):
+    """The probe times of the two threshold searches, which must both be printed and in order."""
+    times = []
+    for index in (1, 2):
+        name = f"search_probe_{index}"
+        if name not in values:
+            raise ValueError(f"the threshold search printed no {name}")
+        times.append(finite(name, values[name]))
+    if not 0 < times[0] < times[1]:
+        raise ValueError(f"probe marks at {times[0]} and {times[1]} s are not two in order")
+    return times
+
+
 def comparator_line(values, step=SEARCH_STEP):
     """g and the offset from the two threshold searches.
 
     Each search ends on the highest level that still decides low, so its threshold lies half a
     step above the top plates it held.
     """
+    search_probes(values)
     thresholds, integrators = [], []
     for index in (1, 2):
         thresholds.append(finite(f"search_top_{index}", values[f"search_top_{index}"]) + step / 2)
@@ -174,6 +188,8 @@ def measure(root, header, netlist, folder, reference, temperature=None):
         parameters[f"balance_error_{index}"] = error
     parameters["alpha"] = leak(blocks)
     parameters["feedthrough"] = feedthrough(blocks)
+    first, second = search_probes(search)
+    print(f"model blocks: threshold probes at {first * 1e9:.3f} and {second * 1e9:.3f} ns", flush=True)
     parameters["gain"], parameters["offset"] = comparator_line(search)
     if temperature is not None:
         held = noise_bench.measure(root, header, netlist, folder)

@@ -43,11 +43,26 @@ set xtrtol=7
 save xcore.top_p xcore.top_n xcore.int_p xcore.int_n mark diff
 tran 50p 1110n 0 2n uic
 
+* find both probe marks
+* Each time starts at -1 because a failed meas keeps the value it held before.
+let probe_1 = -1
+let probe_2 = -1
+meas tran probe_1 when v(mark)=0.5 rise=1
+meas tran probe_2 when v(mark)=0.5 rise=2
+
+* refuse a missing mark or marks out of order
+if probe_1 le 0 or probe_2 le probe_1
+  echo "threshold search: probe marks at $&probe_1 and $&probe_2 s, not two in order"
+  quit 1
+end
+let probes = vector(2)
+let probes[0] = probe_1
+let probes[1] = probe_2
+
 * nodes just before each pass's probe mark
 let k = 1
 while k <= 2
-  let probe = -1
-  meas tran probe when v(mark)=0.5 rise=$&k
+  let probe = probes[k-1]
   let t = probe - 0.2e-9
   meas tran top_p find v(xcore.top_p) at=$&t
   meas tran top_n find v(xcore.top_n) at=$&t
@@ -56,6 +71,7 @@ while k <= 2
   meas tran level find v(diff) at=$&t
   let top = top_p - top_n
   let int = int_p - int_n
+  echo "search_probe_$&k = $&probe"
   echo "search_top_$&k = $&top"
   echo "search_integrator_$&k = $&int"
   echo "search_input_$&k = $&level"

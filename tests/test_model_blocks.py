@@ -9,9 +9,11 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import agreement_bench  # noqa: E402
+import command_bench  # noqa: E402
 import make_model_deck  # noqa: E402
 import model_blocks  # noqa: E402
 
+CASES = os.path.join(ROOT, "tests", "cases")
 MIDDLE = 0.6
 
 
@@ -180,6 +182,7 @@ class ComparatorLineTest(unittest.TestCase):
         values = {}
         for index, load in enumerate(loads, start=1):
             threshold = -offset - gain * load
+            values[f"search_probe_{index}"] = 500e-9 * index
             values[f"search_top_{index}"] = threshold - step / 2
             values[f"search_integrator_{index}"] = load
         return values
@@ -204,6 +207,55 @@ class ComparatorLineTest(unittest.TestCase):
         del values["search_top_2"]
         with self.assertRaises(KeyError):
             model_blocks.comparator_line(values)
+
+
+class SearchProbeTest(unittest.TestCase):
+    def search_log(self, name):
+        with open(os.path.join(CASES, name), encoding="ascii") as handle:
+            return command_bench.readings(handle.read())
+
+    def test_good_log(self):
+        print("model blocks: a threshold log at tt gives its probe times, g 3.041 and offset -0.264 mV")
+        values = self.search_log("threshold_search_good.log")
+        first, second = model_blocks.search_probes(values)
+        self.assertAlmostEqual(first, 572.513e-9, delta=1e-12)
+        self.assertAlmostEqual(second, 1088.14e-9, delta=1e-11)
+        gain, offset = model_blocks.comparator_line(values)
+        self.assertAlmostEqual(gain, 3.04094, places=4)
+        self.assertAlmostEqual(offset, -0.2636e-3, delta=0.2e-6)
+
+    def test_missing_second_probe_fails(self):
+        print("model blocks: a threshold log without its second probe time is refused")
+        values = self.search_log("threshold_search_second_probe_missing.log")
+        self.assertIn("search_top_2", values)
+        with self.assertRaises(ValueError):
+            model_blocks.search_probes(values)
+        with self.assertRaises(ValueError):
+            model_blocks.comparator_line(values)
+
+    def test_probes_out_of_order_fail(self):
+        print("model blocks: a threshold log whose second probe comes first is refused")
+        values = self.search_log("threshold_search_probes_reversed.log")
+        with self.assertRaises(ValueError):
+            model_blocks.search_probes(values)
+        with self.assertRaises(ValueError):
+            model_blocks.comparator_line(values)
+
+    def test_reused_or_garbled_probe_fails(self):
+        print("model blocks: a second probe equal to the first, or nan, is refused")
+        values = self.search_log("threshold_search_good.log")
+        values["search_probe_2"] = values["search_probe_1"]
+        with self.assertRaises(ValueError):
+            model_blocks.search_probes(values)
+        values["search_probe_2"] = float("nan")
+        with self.assertRaises(ValueError):
+            model_blocks.search_probes(values)
+
+    def test_refused_run_gives_nothing(self):
+        print("model blocks: the log of a search that the deck refused holds no figures to read")
+        values = self.search_log("threshold_search_refused.log")
+        with self.assertRaises(ValueError):
+            model_blocks.search_probes(values)
 
 
 class AgreementTest(unittest.TestCase):
