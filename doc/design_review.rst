@@ -185,3 +185,132 @@ read again by one reviewer, whose cases continue the numbering.
      - The count is calibrated at the slow rate, CI is budgeted as the sum of every run with
        fault reruns, and faults are aimed at short figures.
      - CI wall time and CPU minutes in each closing note
+
+Review of the drawn core, the model and the controller
+------------------------------------------------------
+
+The design was read again as at a design review once the shaping loop was drawn and extracted
+and the model and the controller had landed. The reading took in a clean-clone CI run of d44e267
+(SIGNOFF OPEN for ``hears``, PASS for ``shaping_loop``, 116 CPU-minutes), the netlists changed
+since the first cut, the pending list, the forced testbench at ss_cold with the integrator's
+differential printed, and model runs with parameter sets exchanged between mismatch samples.
+Cases 21 to 25 and 31 come from that reading. Cases 26 to 30 come from one reviewer who had no
+part in the design and worked from the specification, the updated plan and the design by hand,
+and two of them were confirmed by small runs. Where the fix is still to be built, the last column
+names the part of the work that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The forced clear leaves part of the tracked input on the integrator. At ss_cold the six
+       forced decisions (inputs -726 to +730 mV) see -2.20, -1.98, -0.30, -0.18, +1.65 and
+       +1.66 mV, and up to 2.5 mV is left as the clear opens after its three cycles. With g = 3.04
+       the decision 1 LSB above code 64 sees -6.7 mV against +3.65 mV on the top plates, and the
+       one 1 LSB below code 448 sees +5.0 mV against -3.43 mV, which is the whole miss. At
+       ff_hot the clear settles, but its release leaves -0.2 mV (0.6 mV after g) and the forced
+       threshold lies 0.45 LSB from the line's level at all three codes. Because the line's ends
+       are whole codes, an ideal converter has only 0.5 LSB of margin there in the worst case.
+     - costs a binding row
+     - The forced decision must see none of the input on the integrator. The cause is mended,
+       by a longer or stronger clear or by a sequence that never gives the integrator the
+       input's differential, and the residue is printed and held at every corner.
+     - forced testbench figure ``forced_residue_mv`` (the integrator's differential at each
+       forced decision), held by a project row at every corner, and ``correct_decisions``
+       (row ``forced_decisions``) at every corner
+   * - 22
+     - At ss_cold the forced common mode follows the sign of the input. Conversions with no
+       disturbance give -1.2 mV at -0.72 V and -8.2 mV at +0.72 V, and the disturbed one gives
+       -10.9 mV. The circuit is mirrored and should give one value, so the boosted switches
+       inject unequally depending on which terminal is higher.
+     - costs a row
+     - The injection is made independent of which terminal is higher, and both input signs
+       are checked.
+     - forced and shaping testbenches, project rows ``forced_common_mode`` and
+       ``integrator_common_mode`` at every corner, with inputs of both signs
+   * - 23
+     - DAC mismatch sets the model's SNDR. Nominal DAC weights in place of a sample's own take
+       tt sample 1 from 68.66 to 74.05 dB and ff_hot sample 1 from 68.41 to 73.01 dB. Nominal
+       weights on bits 8 to 5 alone give 72.9 to 73.8 dB over six samples. Exchanging the
+       balance, loop, offset or noise terms moves SNDR by 0.4 dB at most.
+     - costs the stretch row (72 dB)
+     - Data-weighted averaging on bits 8 to 5, as 15 elements.
+     - model testbench, stretch row ``model_sndr_stretch`` at every corner and sample, planned
+       with data-weighted averaging on the DAC
+   * - 24
+     - The plain-mode offset reaches 22.45 mV in one sample, and 3 of the 9 samples are over
+       10 mV. The aux pair's offset reaches the input weighted by g, about three times.
+     - costs the stretch row (10 mV)
+     - A larger aux pair at the same g, within the comparator delay row.
+     - plain testbench, stretch row ``plain_offset_stretch`` at every corner and sample,
+       planned with the open rows ahead of data-weighted averaging
+   * - 25
+     - The shaping testbench needs 91,190 to 99,672 transient iterations for its 12
+       conversions against 42,000, and the forced testbench needs 41,421 to 44,417. KLU gave
+       the same codes in about 2.4 times the iterations and the time.
+     - costs CI margin
+     - Fewer iterations a conversion, with every attempt recorded. Otherwise the row stays
+       pending with its analysis.
+     - project rows ``shaping_iterations`` and ``forced_iterations``, with the attempts
+       recorded in the design notes (Simulation time)
+   * - 26
+     - Data-weighted averaging needs about 54 controller outputs. d_cosim under Icarus hangs
+       above 32 output bits (a 40-bit counter hung at the review) and refuses a second Icarus
+       instance in one run, so every whole-converter testbench would stop.
+     - blocks the design
+     - The transistor testbenches co-simulate the controller through Verilator, which carried
+       a 40-bit output vector at the review. The model and logic testbenches stay in Icarus.
+     - every whole-converter testbench, planned with data-weighted averaging on the DAC
+   * - 27
+     - The ``dac_unit_count`` fault types bit 6 with 23 units a half. Data-weighted averaging
+       removes bit 6, and once the CDAC is drawn a schematic slip reaches no simulation, so
+       the model fault would no longer be caught.
+     - costs the faults check
+     - One unit table writes both the CDAC netlist and the drawn array. The fault types one
+       element half as 12 units in that table, so LVS still matches and the model's DNL moves
+       by about 2 LSB.
+     - ``dac_unit_count`` fault on row ``model_dnl``, planned with data-weighted averaging on
+       the DAC and the drawn core
+   * - 28
+     - Drawing the core as one flat leaf would break the testbenches that hold
+       ``shaping_loop`` alone (the noise decks), the probes of named DAC units that show the
+       shared mismatch draw, and the two-level net renaming of the command testbenches.
+     - costs rows (noise, model, agreement)
+     - Leaves stay leaves in ``signoff/hears.toml``, and the assembled core is judged in its
+       own configuration. The shared draw is shown by a measured top-plate step.
+     - noise, model and agreement testbenches, planned with the drawn core
+   * - 29
+     - The drivers for data-weighted averaging raise the core's device count by about half,
+       and the time of each iteration with it. The 116 CPU-minutes of CI become about 160, and
+       CI nears 90 minutes on 2 cores before the core is extracted whole.
+     - costs CI time
+     - Run cost is counted as iterations times devices before each step. The drivers are kept
+       to one a half, with inverted lines from the controller, and CI stays under 90 minutes on
+       2 cores.
+     - CI CPU-minutes counted before each step, planned with data-weighted averaging on the DAC
+       and the drawn core
+   * - 30
+     - If every estimated load were dropped once the core is drawn, the comparator outputs'
+       route to the controller and the controller's input gate would go too, although they lie
+       outside the core. The comparator delay would then be judged without its next stage.
+     - costs margin
+     - Loads for what lies outside the drawn core stay as estimates. The comparator outputs'
+       route and input-gate load stay at 30 fF a side in ``circuits/hears_core.spice``.
+     - comparator testbench (row ``comparator_delay``), which holds the core with these loads,
+       planned with the drawn core
+   * - 31
+     - At ff_hot a transistor sine of 256 conversions has a third harmonic 18 times the
+       model's (about -75 against -88 dBc), and 71.0 against 74.5 dB in band over the same
+       conversions, below anything the model gives over small offsets. At tt the two agree
+       (72.4 against 73.7 dB). The model's input-to-balance curve comes from DC inputs.
+     - weakens a row (the worst sample of ``model_sndr`` is at ff_hot)
+     - The dynamic term is found and given to the model from a block run. A transistor sine
+       at tt and ff_hot, outside CI, is compared with the model.
+     - a transistor sine target at tt and ff_hot, planned with data-weighted averaging on the
+       DAC
