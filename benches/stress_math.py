@@ -1,10 +1,14 @@
 """Device stress of an ngspice transient."""
 
+import argparse
+import ast
 import collections
 import io
+import operator
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -22,7 +26,21 @@ TERMS = ("gs", "gd", "ds", "gb_off")
 
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
 
+# Widths and lengths within half the kit's 5 nm grid are the same size.
+SIZE_TOLERANCE = 2.5e-9
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+TOKEN = re.compile(r"\s*(?:((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*"
+                   r"|([a-z_]\w*)|(\*\*|[-+*/()]))")
+ASSIGNMENT = re.compile(r"([a-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
+
 Device = collections.namedtuple("Device", "name kind d g s b")
+Part = collections.namedtuple("Part", "name kind d g s b w l ng")
+Instance = collections.namedtuple("Instance", "name nodes cell line")
+Subcircuit = collections.namedtuple("Subcircuit", "pins line body")
 
 
 def read_deck(path, parents=()):
@@ -69,8 +87,8 @@ def connections(line):
     return words
 
 
-def flatten(text):
-    """The MOS devices of a deck, whose first line is its title, and a count of the kit cells left out."""
+def parse(text):
+    """The subcircuits and top-level instances of a deck whose first line is its title."""
     subcircuits = {}
     top = []
     open_bodies = []
@@ -92,7 +110,7 @@ def flatten(text):
             if words[1] in subcircuits:
                 raise ValueError(f"subcircuit {words[1]} is defined twice")
             body = []
-            subcircuits[words[1]] = (words[2:], body)
+            subcircuits[words[1]] = Subcircuit(words[2:], line, body)
             open_bodies.append(body)
         elif first == ".ends":
             if not open_bodies:
@@ -103,24 +121,29 @@ def flatten(text):
         elif first.startswith("x"):
             if len(words) < 2:
                 raise ValueError(f"unreadable instance: {line}")
-            (open_bodies[-1] if open_bodies else top).append((words[0], words[1:-1], words[-1]))
+            (open_bodies[-1] if open_bodies else top).append(Instance(words[0], words[1:-1], words[-1], line))
     if open_bodies:
         raise ValueError("the netlist ends inside a subcircuit")
+    return subcircuits, top
 
+
+def flatten(text):
+    """The MOS devices of a deck, whose first line is its title, and a count of the kit cells left out."""
+    subcircuits, top = parse(text)
     devices = []
     left_out = collections.Counter()
 
     def expand(instances, prefix, ports, depth):
         if depth > 50:
             raise ValueError(f"subcircuits nested too deep at {prefix}")
-        for name, nodes, cell in instances:
+        for name, nodes, cell, _ in instances:
             nets = ["0" if node in GROUND else ports.get(node, prefix + node) for node in nodes]
             if cell in MOS:
                 if len(nets) != 4:
                     raise ValueError(f"{prefix}{name} has {len(nets)} nodes, not d g s b")
                 devices.append(Device(prefix + name, MOS[cell], *nets))
             elif cell in subcircuits:
-                pins, body = subcircuits[cell]
+                pins, _, body = subcircuits[cell]
                 if len(pins) != len(nets):
                     raise ValueError(f"{prefix}{name} connects {len(nets)} nodes to the {len(pins)} ports of {cell}")
                 expand(body, f"{prefix}{name}.", dict(zip(pins, nets)), depth + 1)
@@ -131,6 +154,266 @@ def flatten(text):
     if not devices:
         raise ValueError("no sg13_lv_nmos or sg13_lv_pmos in the netlist")
     return devices, left_out
+
+
+def placements(subcircuits, top, cell):
+    """The name prefix of every instance of one subcircuit in a deck, such as xcore.xloop."""
+    found = []
+
+    def walk(instances, prefix, depth):
+        if depth > 50:
+            raise ValueError(f"subcircuits nested too deep at {prefix}")
+        for instance in instances:
+            if instance.cell == cell:
+                found.append(f"{prefix}{instance.name}.")
+            elif instance.cell in subcircuits:
+                walk(subcircuits[instance.cell].body, f"{prefix}{instance.name}.", depth + 1)
+
+    walk(top, "", 0)
+    return found
+
+
+def quantity(text, scope):
+    """The value of a SPICE number or of a braced or quoted expression over the parameters in scope."""
+    text = text.strip()
+    if text[:1] in "{'" and text[-1:] in "}'":
+        text = text[1:-1]
+    pieces = []
+    position = 0
+    while position < len(text.rstrip()):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            raise ValueError(f"unreadable expression '{text}'")
+        number, suffix, name, symbol = match.groups()
+        if number is not None:
+            pieces.append(repr(float(number) * SCALE.get(suffix, 1.0)))
+        elif name is not None:
+            if name not in scope:
+                raise ValueError(f"unknown parameter {name} in '{text}'")
+            pieces.append(repr(scope[name]))
+        else:
+            pieces.append(symbol)
+        position = match.end()
+    try:
+        return _evaluate(ast.parse(" ".join(pieces), mode="eval").body)
+    except (SyntaxError, ZeroDivisionError, OverflowError):
+        raise ValueError(f"unreadable expression '{text}'") from None
+
+
+def _evaluate(node):
+    if isinstance(node, ast.Constant) and isinstance(node.value, float):
+        return node.value
+    if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+        return OPERATORS[type(node.op)](_evaluate(node.operand))
+    if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+        return OPERATORS[type(node.op)](_evaluate(node.left), _evaluate(node.right))
+    raise SyntaxError("not arithmetic")
+
+
+def assignments(line, scope):
+    """The parameters that a line sets, valued in the given scope."""
+    return {name: quantity(value, scope) for name, value in ASSIGNMENT.findall(line)}
+
+
+def cell_parts(subcircuits, cell):
+    """The sized MOS devices of one subcircuit, flattened, and every name that each of its nets has.
+
+    A net is known by a port name or by its dotted path at its highest level (xintegrator.share_on),
+    and it also keeps the names that it takes further down (xintegrator.xshare_p.on).
+    """
+    if cell not in subcircuits:
+        raise ValueError(f"no subcircuit {cell}")
+    pins, line, body = subcircuits[cell]
+    parts = []
+    names = collections.defaultdict(set)
+    for pin in pins:
+        names["0" if pin in GROUND else pin].add(pin)
+
+    def expand(instances, prefix, ports, scope, depth):
+        if depth > 50:
+            raise ValueError(f"subcircuits nested too deep at {prefix}")
+        for instance in instances:
+            nets = ["0" if node in GROUND else ports.get(node, prefix + node) for node in instance.nodes]
+            for node, net in zip(instance.nodes, nets):
+                names[net].add(node if node in GROUND else prefix + node)
+            if instance.cell in MOS:
+                if len(nets) != 4:
+                    raise ValueError(f"{prefix}{instance.name} has {len(nets)} nodes, not d g s b")
+                values = assignments(instance.line, scope)
+                if "w" not in values or "l" not in values:
+                    raise ValueError(f"{prefix}{instance.name} has no w or no l")
+                fingers = values.get("ng", 1.0)
+                if fingers < 1 or fingers != round(fingers) or values["w"] <= 0 or values["l"] <= 0:
+                    raise ValueError(f"{prefix}{instance.name} has w {values['w']:g}, l {values['l']:g}, "
+                                     f"ng {fingers:g}")
+                parts.append(Part(prefix + instance.name, MOS[instance.cell], *nets,
+                                  values["w"], values["l"], int(fingers)))
+            elif instance.cell in subcircuits:
+                inner_pins, inner_line, inner_body = subcircuits[instance.cell]
+                if len(inner_pins) != len(nets):
+                    raise ValueError(f"{prefix}{instance.name} connects {len(nets)} nodes to the "
+                                     f"{len(inner_pins)} ports of {instance.cell}")
+                inner = dict(scope)
+                inner.update(assignments(inner_line, scope))
+                inner.update(assignments(instance.line, scope))
+                path = f"{prefix}{instance.name}."
+                for pin, net in zip(inner_pins, nets):
+                    names[net].add(path + pin)
+                expand(inner_body, path, dict(zip(inner_pins, nets)), inner, depth + 1)
+
+    expand(body, "", {pin: "0" if pin in GROUND else pin for pin in pins}, assignments(line, {}), 0)
+    return parts, dict(names)
+
+
+def _fit(part, other, exchanged, bound, taken):
+    """How the unbound nets of an extracted device map onto a schematic device, or None if they can't."""
+    local = {}
+    theirs = (other.s, other.g, other.d, other.b) if exchanged else (other.d, other.g, other.s, other.b)
+    for net, target in zip(part[2:6], theirs):
+        if net in bound:
+            if target not in bound[net]:
+                return None
+        elif target in taken or local.setdefault(net, target) != target:
+            return None
+    return local
+
+
+def trace(extracted, schematic, names):
+    """The schematic devices that each extracted device of one cell can be, by nets, kind and size.
+
+    Magic writes a named net's dotted path with underscores, and such a name can stand for more than
+    one schematic net. An unnamed net can be any schematic net that no named net stands for, until a
+    device that fits only one way fixes it. Each extracted device gets a list of (schematic name,
+    exchanged), where exchanged is None when drain and source fit either way. Schematic devices whose
+    traced fingers do not add up to their ng are returned with (found, ng).
+    """
+    spelled = collections.defaultdict(set)
+    for net, aliases in names.items():
+        for alias in aliases:
+            spelled[alias.replace(".", "_")].add(net)
+    bound = {net: frozenset(spelled[net]) for part in extracted for net in part[2:6] if net in spelled}
+
+    # size each extracted device against the schematic
+    def same(first, second):
+        return abs(first - second) <= SIZE_TOLERANCE
+
+    sized = {part.name: [other for other in schematic
+                         if other.kind == part.kind and same(other.l, part.l)
+                         and same(other.w / other.ng, part.w / part.ng) and part.ng <= other.ng]
+             for part in extracted}
+
+    # learn unnamed nets from devices that fit exactly one way
+    while True:
+        taken = {next(iter(targets)) for targets in bound.values() if len(targets) == 1}
+        fits = {}
+        proposals = collections.defaultdict(set)
+        for part in extracted:
+            fits[part.name] = [(other, exchanged, local) for other in sized[part.name] for exchanged in (False, True)
+                               if (local := _fit(part, other, exchanged, bound, taken)) is not None]
+            if len({other.name for other, _, _ in fits[part.name]}) != 1:
+                continue
+            mappings = {tuple(sorted(local.items())) for _, _, local in fits[part.name]}
+            if len(mappings) == 1:
+                for net, target in fits[part.name][0][2].items():
+                    proposals[net].add(target)
+        claims = collections.Counter(next(iter(targets)) for targets in proposals.values() if len(targets) == 1)
+        learned = {net: targets for net, targets in proposals.items()
+                   if len(targets) == 1 and claims[next(iter(targets))] == 1}
+        if not learned:
+            break
+        bound.update((net, frozenset(targets)) for net, targets in learned.items())
+
+    # collect candidates and count fingers
+    found = {}
+    counts = collections.Counter()
+    for part in extracted:
+        ways = collections.defaultdict(set)
+        for other, exchanged, _ in fits[part.name]:
+            ways[other].add(exchanged and other.d != other.s)
+        found[part.name] = [(other.name, ways[other].pop() if len(ways[other]) == 1 else None) for other in ways]
+        if len(found[part.name]) == 1:
+            counts[found[part.name][0][0]] += part.ng
+    uneven = {other.name: (counts[other.name], other.ng) for other in schematic if counts[other.name] != other.ng}
+    return found, uneven
+
+
+def drawn_cells(config):
+    """The schematic files of each cell that a signoff configuration lists with a layout."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = {}
+    for cell in data.get("cell", []):
+        if "layout" not in cell:
+            continue
+        files = cell.get("schematic")
+        files = [files] if isinstance(files, str) else files
+        if not files or not all(isinstance(name, str) for name in files) or not isinstance(cell.get("name"), str):
+            raise ValueError(f"{config}: a drawn cell has no name or no schematic files")
+        cells[cell["name"]] = files
+    return cells
+
+
+def schematic_names(subcircuits, top, cells):
+    """Trace each drawn cell in a deck to its schematic, print a summary, and name each placed device.
+
+    Returns {device: [(schematic name, exchanged)]} for every device inside a drawn cell.
+    """
+    naming = {}
+    for cell, files in sorted(cells.items()):
+        if cell not in subcircuits:
+            continue
+        print(f"stress: tracing {cell} to " + ", ".join(files))
+        extracted, _ = cell_parts(subcircuits, cell)
+        reference, names = cell_parts(parse(f"* {cell}\n" + "\n".join(read_deck(name) for name in files))[0], cell)
+        if not extracted or not reference:
+            raise ValueError(f"{cell} has {len(extracted)} extracted and {len(reference)} schematic MOS devices")
+        found, uneven = trace(extracted, reference, names)
+
+        # summarize the match
+        kinds = collections.Counter(min(len(fits), 2) for fits in found.values())
+        print(f"stress: {cell}: {len(extracted)} extracted devices, {kinds[1]} traced to one of {len(reference)} "
+              f"schematic devices, {kinds[2]} ambiguous, {kinds[0]} with no schematic device")
+        for name in sorted(found, key=natural):
+            if len(found[name]) > 1:
+                print(f"stress: {cell}: {name} is ambiguous: " + alternatives(other for other, _ in found[name]))
+            elif not found[name]:
+                print(f"stress: {cell}: {name} has no schematic device")
+        candidates = {other for fits in found.values() if len(fits) > 1 for other, _ in fits}
+        for name in sorted(uneven, key=natural):
+            note = ", a candidate of an ambiguous device" if name in candidates else ""
+            print(f"stress: {cell}: {name} has {uneven[name][0]} of its {uneven[name][1]} fingers traced{note}")
+
+        for prefix in placements(subcircuits, top, cell):
+            for name, fits in found.items():
+                naming[prefix + name] = [(prefix + other, exchanged) for other, exchanged in fits]
+    return naming
+
+
+def natural(name):
+    """A sort key that puts x9 before x10."""
+    return [int(piece) if piece.isdigit() else piece for piece in re.split(r"(\d+)", name)]
+
+
+def alternatives(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " or " + names[-1]
+
+
+def schematic_label(name, term, naming):
+    """What the report adds after a device's term: its schematic name and term, or why there is none."""
+    if name not in naming:
+        return ""
+    fits = naming[name]
+    if not fits:
+        return ", no schematic device"
+    if len(fits) > 1:
+        return ", ambiguous: " + alternatives(other for other, _ in fits)
+    other, exchanged = fits[0]
+    if term in ("gs", "gd") and exchanged is None:
+        term = "gs or gd"
+    elif term in ("gs", "gd") and exchanged:
+        term = "gd" if term == "gs" else "gs"
+    return f", schematic {other} {term}"
 
 
 def read_raw(path, nodes=None):
@@ -389,14 +672,31 @@ def stress(devices, time, voltages, hold=HOLD):
     return table
 
 
-def report(folder):
+def worst_devices(table, naming, count=10):
+    """The first rows of a worst-first table that name a new device, fingers of one schematic device being one."""
+    shown = set()
+    rows = []
+    for name, term, value in table:
+        fits = naming.get(name, [])
+        key = fits[0][0] if len(fits) == 1 else name
+        if key not in shown:
+            shown.add(key)
+            rows.append((name, term, value))
+        if len(rows) == count:
+            break
+    return rows
+
+
+def report(folder, config):
     deck = folder / "run.sp"
     print(f"stress: reading {deck} and its includes")
-    devices, left_out = flatten(read_deck(deck))
+    text = read_deck(deck)
+    devices, left_out = flatten(text)
     kinds = collections.Counter(device.kind for device in devices)
     print(f"stress: {kinds['n']} nmos and {kinds['p']} pmos devices")
     if left_out:
         print("stress: left out " + ", ".join(f"{count} {cell}" for cell, count in sorted(left_out.items())))
+    naming = schematic_names(*parse(text), drawn_cells(config))
 
     waves = folder / "stress.raw"
     print(f"stress: reading {waves}")
@@ -409,27 +709,25 @@ def report(folder):
     device = next(device for device in devices if device.name == name)
     start = held_level(time, device_terms(device, voltages, len(time))[term])[1]
     print(f"stress_v = {value:.4f}")
-    print(f"stress: worst {name} {term} {value:.4f} V held from {start * 1e9:.1f} ns")
+    print(f"stress: worst {name} {term} {value:.4f} V held from {start * 1e9:.1f} ns"
+          + schematic_label(name, term, naming))
 
-    # list each device once, by its worst term
-    shown = set()
-    for name, term, value in table:
-        if name in shown:
-            continue
-        shown.add(name)
-        print(f"stress: {len(shown):2d} {name} {term} {value:.4f} V")
-        if len(shown) == 10:
-            break
+    for rank, (name, term, value) in enumerate(worst_devices(table, naming), 1):
+        print(f"stress: {rank:2d} {name} {term} {value:.4f} V" + schematic_label(name, term, naming))
     return 0
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/hears.toml",
+                        help="signoff configuration whose drawn cells are traced to their schematics")
+    arguments = parser.parse_args()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("stress: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        return report(Path(folder))
+        return report(Path(folder), arguments.config)
     except (OSError, ValueError) as error:
         sys.stdout.flush()
         print(f"stress: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
 """Tests of the device-stress measurement."""
 
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -14,6 +15,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import stress_math  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 NS = 1e-9
 
 NETLIST = """HEARS stress, two levels
@@ -126,6 +128,175 @@ class Flattening(unittest.TestCase):
                 stress_math.read_deck(Path(folder, "run.sp"))
             with self.assertRaises(OSError):
                 stress_math.read_deck(Path(folder, "absent.sp"))
+
+
+def sense_trace():
+    """The traced devices of the sense cell's case pair."""
+    extracted = stress_math.parse("* extracted\n" + (CASES / "stress_trace_extracted.spice").read_text())[0]
+    schematic = stress_math.parse("* schematic\n" + (CASES / "stress_trace_schematic.spice").read_text())[0]
+    parts, _ = stress_math.cell_parts(extracted, "sense")
+    reference, names = stress_math.cell_parts(schematic, "sense")
+    return stress_math.trace(parts, reference, names)
+
+
+def chain(names):
+    """Four equal NMOS devices in a chain from in to out, as sized parts on the given inner nets."""
+    nets = ["in", *names, "out"]
+    return [stress_math.Part(f"x{index}", "n", nets[index + 1], nets[index], "vss", "vss", 1e-6, 1.3e-7, 1)
+            for index in range(4)]
+
+
+class Quantities(unittest.TestCase):
+    def test_numbers_and_expressions(self):
+        print("stress_math: 0.13u, 1meg, 5f and {wp / 2} with wp = 1u read as SPICE does")
+        self.assertAlmostEqual(stress_math.quantity("0.13u", {}), 1.3e-7, delta=1e-20)
+        self.assertAlmostEqual(stress_math.quantity("1meg", {}), 1e6, delta=1e-6)
+        self.assertAlmostEqual(stress_math.quantity("5f", {}), 5e-15, delta=1e-27)
+        self.assertAlmostEqual(stress_math.quantity("2.5e-7", {}), 2.5e-7, delta=1e-20)
+        self.assertAlmostEqual(stress_math.quantity("{wp / 2}", {"wp": 1e-6}), 5e-7, delta=1e-20)
+        self.assertAlmostEqual(stress_math.quantity("{ 2 * (wp - 0.25u) }", {"wp": 1e-6}), 1.5e-6, delta=1e-20)
+        self.assertAlmostEqual(stress_math.quantity("'-wp'", {"wp": 1e-6}), -1e-6, delta=1e-20)
+
+    def test_bad_expressions_fail(self):
+        print("stress_math: an unknown parameter, a dangling operator or a call fails")
+        for text, scope in (("{wq}", {"wp": 1e-6}), ("{wp +}", {"wp": 1e-6}), ("{1u / 0}", {}),
+                            ("{__import__('os')}", {}), ("{wp(2)}", {"wp": 1.0}), ("1u;", {}), ("", {})):
+            with self.assertRaises(ValueError, msg=text):
+                stress_math.quantity(text, scope)
+
+
+class CellParts(unittest.TestCase):
+    def test_sizes_through_parameters(self):
+        print("stress_math: inner widths follow a default and an instance's own value")
+        wider = NETLIST.replace("xinv a mid vdd vss inverter", "xinv a mid vdd vss inverter wn=3u")
+        subcircuits, _ = stress_math.parse(wider)
+        parts, names = stress_math.cell_parts(subcircuits, "pair")
+        widths = {part.name: part.w for part in parts}
+        self.assertEqual(set(widths), {"xinv.xn", "xinv.xt", "xinv.xp", "xn2"})
+        self.assertAlmostEqual(widths["xinv.xp"], 6e-6, delta=1e-18)
+        self.assertAlmostEqual(widths["xinv.xn"], 3e-6, delta=1e-18)
+        self.assertAlmostEqual(widths["xn2"], 1e-6, delta=1e-18)
+        parts, _ = stress_math.cell_parts(stress_math.parse(NETLIST)[0], "pair")
+        self.assertAlmostEqual({part.name: part.w for part in parts}["xinv.xp"], 2e-6, delta=1e-18)
+        print("stress_math: nets keep their top name and every name they take below")
+        found = {part.name: part[2:6] for part in parts}
+        self.assertEqual(found["xinv.xn"], ("mid", "a", "xinv.tail", "0"))
+        self.assertEqual(names["mid"], {"mid", "xinv.out"})
+        self.assertEqual(names["xinv.tail"], {"xinv.tail"})
+
+    def test_unsized_devices_fail(self):
+        print("stress_math: a MOS device with no width, zero fingers or an unknown cell fails")
+        for text in ("* t\n.subckt c a b\nxm a b a b sg13_lv_nmos l=0.13u\n.ends\n",
+                     "* t\n.subckt c a b\nxm a b a b sg13_lv_nmos w=1u l=0.13u ng=0\n.ends\n",
+                     "* t\n.subckt c a b\nxm a b a b sg13_lv_nmos w={wx} l=0.13u\n.ends\n",
+                     "* t\n.subckt d a b\n.ends\n"):
+            with self.assertRaises(ValueError, msg=text):
+                stress_math.cell_parts(stress_math.parse(text)[0], "c")
+
+
+class Tracing(unittest.TestCase):
+    def test_unique_match_and_fingers(self):
+        print("stress_math: each finger of xinp, one with drain and source exchanged, traces to xinp")
+        found, uneven = sense_trace()
+        self.assertEqual(found["x0"], [("xinp", False)])
+        self.assertEqual(found["x1"], [("xinp", True)])
+        self.assertEqual(found["x4"], [("xtail", False)])
+        self.assertNotIn("xinp", uneven)
+        self.assertEqual(found["x13"], [("xbufp.xp2", True)])
+        print("stress_math: a buffer's inner net traces through its dotted name written with underscores")
+        self.assertEqual(found["x10"], [("xbufp.xn1", False)])
+        self.assertEqual(found["x12"], [("xbufp.xn2", False)])
+
+    def test_mirror_pair(self):
+        print("stress_math: equal loads xlnp and xlpp are told apart by their nets alone")
+        found, _ = sense_trace()
+        self.assertEqual(found["x8"], [("xlpp", False)])
+        self.assertEqual(found["x9"], [("xlnp", False)])
+        self.assertEqual(found["x2"], [("xinn", False)])
+
+    def test_ambiguous(self):
+        print("stress_math: dummies on unnamed open drains are ambiguous and keep both candidates")
+        found, uneven = sense_trace()
+        for name in ("x5", "x6"):
+            self.assertEqual(sorted(other for other, _ in found[name]), ["xdml", "xdmr"])
+        self.assertEqual(uneven["xdml"], (0, 1))
+
+    def test_missing_devices(self):
+        print("stress_math: a schematic device with no extracted one and an extra layout dummy are reported")
+        found, uneven = sense_trace()
+        self.assertEqual(uneven["xkeep"], (0, 1))
+        self.assertEqual(found["x7"], [])
+        self.assertEqual(set(uneven), {"xkeep", "xdml", "xdmr"})
+
+    def test_unnamed_net_is_learned(self):
+        print("stress_math: an unnamed net takes its schematic net from the one device that fits it")
+        reference = chain(["n1", "n2", "n3"])
+        names = {net: {net} for net in ("in", "n1", "n2", "n3", "out", "vss")}
+        extracted = chain(["a_1#", "a_2#", "a_3#"])
+        found, uneven = stress_math.trace(list(reversed(extracted)), reference, names)
+        self.assertEqual({name: [other for other, _ in fits] for name, fits in found.items()},
+                         {"x0": ["x0"], "x1": ["x1"], "x2": ["x2"], "x3": ["x3"]})
+        self.assertEqual(uneven, {})
+        print("stress_math: without a named end the same chain stays ambiguous")
+        names = {net: {net} for net in ("n1", "n2", "n3", "vss")}
+        found, _ = stress_math.trace(extracted, reference, names)
+        self.assertGreater(len(found["x1"]), 1)
+
+    def test_size_and_kind_decide(self):
+        print("stress_math: a finger 5 nm wider, a longer channel or the other kind does not fit")
+        reference = [stress_math.Part("xa", "n", "d", "g", "s", "vss", 2e-6, 1.3e-7, 2)]
+        names = {net: {net} for net in ("d", "g", "s", "vss")}
+        for part, fits in ((("n", 1e-6, 1.3e-7), True), (("n", 1.005e-6, 1.3e-7), False),
+                           (("n", 1e-6, 1.5e-7), False), (("p", 1e-6, 1.3e-7), False)):
+            kind, width, length = part
+            extracted = [stress_math.Part("x0", kind, "d", "g", "s", "vss", width, length, 1)]
+            found, uneven = stress_math.trace(extracted, reference, names)
+            self.assertEqual(found["x0"], [("xa", False)] if fits else [], msg=str(part))
+            self.assertEqual(uneven, {"xa": (1 if fits else 0, 2)})
+
+    def test_labels(self):
+        print("stress_math: labels give the schematic term, the candidates, or none")
+        naming = {"xl.x1": [("xl.xa", True)], "xl.x2": [("xl.xa", False)], "xl.x3": [("xl.xa", None)],
+                  "xl.x4": [("xl.xa", False), ("xl.xb", False), ("xl.xc", False)], "xl.x5": []}
+        self.assertEqual(stress_math.schematic_label("xl.x1", "gs", naming), ", schematic xl.xa gd")
+        self.assertEqual(stress_math.schematic_label("xl.x1", "gd", naming), ", schematic xl.xa gs")
+        self.assertEqual(stress_math.schematic_label("xl.x1", "gb_off", naming), ", schematic xl.xa gb_off")
+        self.assertEqual(stress_math.schematic_label("xl.x2", "gs", naming), ", schematic xl.xa gs")
+        self.assertEqual(stress_math.schematic_label("xl.x3", "gd", naming), ", schematic xl.xa gs or gd")
+        self.assertEqual(stress_math.schematic_label("xl.x3", "ds", naming), ", schematic xl.xa ds")
+        self.assertEqual(stress_math.schematic_label("xl.x4", "ds", naming), ", ambiguous: xl.xa, xl.xb or xl.xc")
+        self.assertEqual(stress_math.schematic_label("xl.x5", "ds", naming), ", no schematic device")
+        self.assertEqual(stress_math.schematic_label("xother", "ds", naming), "")
+
+    def test_fingers_listed_once(self):
+        print("stress_math: two fingers of one device list once, at the higher value, whichever comes first")
+        naming = {"x1": [("xa", False)], "x2": [("xa", True)], "x3": [("xb", False)]}
+        for first, second in (("x1", "x2"), ("x2", "x1")):
+            table = [(first, "gs", 1.4), (second, "gd", 1.3), ("x3", "ds", 1.2), ("x9", "ds", 1.1)]
+            self.assertEqual(stress_math.worst_devices(table, naming),
+                             [(first, "gs", 1.4), ("x3", "ds", 1.2), ("x9", "ds", 1.1)])
+        table = [(f"x{index}", "ds", 2.0 - index / 100) for index in range(20)]
+        self.assertEqual(len(stress_math.worst_devices(table, {})), 10)
+
+
+class Configuration(unittest.TestCase):
+    def test_drawn_cells(self):
+        print("stress_math: only cells with a layout are traced, each with its schematic files")
+        self.assertEqual(stress_math.drawn_cells(CASES / "stress_trace.toml"),
+                         {"sense": ["tests/cases/stress_trace_schematic.spice"]})
+
+    def test_bad_configurations_fail(self):
+        print("stress_math: a drawn cell with no schematic, garbled TOML or no file fails")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "config.toml")
+            for text in ('[[cell]]\nname = "sense"\nlayout = "a.gds"\n',
+                         '[[cell]]\nname = "sense"\nlayout = "a.gds"\nschematic = []\n',
+                         '[[cell]]\nname = "sense"\nlayout = "a.gds"\nschematic = "a.spice\n'):
+                path.write_text(text)
+                with self.assertRaises(ValueError, msg=text):
+                    stress_math.drawn_cells(path)
+            with self.assertRaises(OSError):
+                stress_math.drawn_cells(Path(folder, "absent.toml"))
 
 
 class HeldLevel(unittest.TestCase):
@@ -362,9 +533,9 @@ class Script(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def run_script(self):
+    def run_script(self, *arguments):
         environment = dict(os.environ, SIGNOFF_DIR=str(self.path))
-        return subprocess.run([sys.executable, "benches/stress_math.py"], cwd=ROOT, env=environment,
+        return subprocess.run([sys.executable, "benches/stress_math.py", *arguments], cwd=ROOT, env=environment,
                               capture_output=True, text=True, timeout=60)
 
     def test_figure_and_worst(self):
@@ -378,6 +549,42 @@ class Script(unittest.TestCase):
         self.assertIn("stress: left out 1 cap_cmim", lines)
         self.assertEqual([line for line in lines if line.startswith("stress:  ")],
                          ["stress:  1 xcore.xinv.xmn ds 1.2500 V", "stress:  2 xcore.xinv.xmp ds 1.2000 V"])
+
+    def test_extracted_cell_is_traced(self):
+        print("stress_math: devices of a drawn cell are named by their schematic devices as well")
+        (self.path / "run.sp").write_text("* run at tt\n.include cells.spice\n"
+                                          "xcore inp inn outp outn clk vdd 0 sense\nvdd vdd 0 1.2\n.end\n")
+        (self.path / "cells.spice").write_text((CASES / "stress_trace_extracted.spice").read_text())
+        devices, _ = stress_math.flatten(stress_math.read_deck(self.path / "run.sp"))
+        nodes = {net for device in devices for net in device[2:] if net != "0"}
+        time = numpy.array([0.0, 50.0, 50.01, 80.0, 80.01, 100.0]) * NS
+        levels = {"vdd": numpy.full(6, 1.2), "xcore.a_12_40#": numpy.full(6, 1.22),
+                  "outp": numpy.array([0.0, 0.0, 1.25, 1.25, 0.0, 0.0])}
+        (self.path / "stress.raw").unlink()
+        write_raw(self.path / "stress.raw", time, {node: levels.get(node, numpy.zeros(6)) for node in sorted(nodes)})
+        done = self.run_script("--config", "tests/cases/stress_trace.toml")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        lines = done.stdout.splitlines()
+        self.assertIn("stress: sense: 18 extracted devices, 15 traced to one of 16 schematic devices, "
+                      "2 ambiguous, 1 with no schematic device", lines)
+        self.assertIn("stress: sense: x5 is ambiguous: xdml or xdmr", lines)
+        self.assertIn("stress: sense: x7 has no schematic device", lines)
+        self.assertIn("stress: sense: xkeep has 0 of its 1 fingers traced", lines)
+        self.assertIn("stress: sense: xdml has 0 of its 1 fingers traced, a candidate of an ambiguous device", lines)
+        self.assertIn("stress_v = 1.2500", lines)
+        self.assertIn("stress: worst xcore.x12 gd 1.2500 V held from 50.0 ns, schematic xcore.xbufp.xn2 gd", lines)
+        listed = [line for line in lines if re.match(r"stress: +\d+ xcore", line)]
+        self.assertEqual(listed[:3], ["stress:  1 xcore.x12 gd 1.2500 V, schematic xcore.xbufp.xn2 gd",
+                                      "stress:  2 xcore.x13 gs 1.2500 V, schematic xcore.xbufp.xp2 gd",
+                                      "stress:  3 xcore.x5 gd 1.2200 V, ambiguous: xcore.xdml or xcore.xdmr"])
+        self.assertEqual(len(listed), 10)
+        print("stress_math: a drawn cell whose schematic file is missing stops the script")
+        config = self.path / "config.toml"
+        config.write_text('[[cell]]\nname = "sense"\nlayout = "a.gds"\nschematic = "tests/cases/absent.spice"\n')
+        done = self.run_script("--config", str(config))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("absent.spice", done.stderr)
+        self.assertNotIn("stress_v", done.stdout)
 
     def test_missing_inputs_fail(self):
         print("stress_math: a missing raw file, a missing node or an unset folder stops the script")
