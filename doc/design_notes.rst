@@ -203,6 +203,57 @@ every gate sees slightly more than 1.32 V. The next step is to keep the small ca
 give the switches more time instead: a longer forced-mode share and clear, and a third share
 cycle in shaping mode, which is a controller change.
 
+**The extracted core by schematic name.** The stress testbench was run at tt, ss_cold and ff_hot
+on the extracted ``shaping_loop`` (2026-12-21) and reads 1.390, 1.415 and 1.428 V. Its report now
+traces every extracted device to the schematic device with the same nets, type, length and finger
+width. It gives the schematic name beside the extracted one on the worst line and in the list of
+the ten worst devices, and gives each term as the schematic names drain and source, so an
+extracted gs can read gd. Fingers of one device are listed once. 239 of the 241 extracted devices trace to one schematic device and none is
+ambiguous. The other two are dummies of the main pair with every terminal on vss. The table gives
+the ten worst devices at each corner, named below ``xcore``. Start-up is power-up and the start-up
+track, shaping is the two shaping conversions, and forced is the two forced conversions.
+
+=======  ====================================  ======  ===========  ========
+corner   device                                term    voltage (V)  stimulus
+=======  ====================================  ======  ===========  ========
+tt       ``xloop.xintegrator.xclear.xmsw``     gd      1.390        forced
+tt       ``xloop.xintegrator.xshare_p.xmzp``   gb_off  1.332        start-up
+tt       ``xloop.xintegrator.xshare_n.xmzp``   gb_off  1.324        forced
+tt       ``xloop.xintegrator.xshare_p.xmd4n``  gs      1.291        forced
+tt       ``xloop.xintegrator.xshare_p.xmd4p``  gd      1.291        forced
+tt       ``xloop.xintegrator.xshare_n.xmd4p``  gd      1.291        start-up
+tt       ``xloop.xintegrator.xshare_n.xmd4n``  gd      1.291        start-up
+tt       ``xloop.xintegrator.xclear.xmd4n``    gs      1.289        forced
+tt       ``xloop.xintegrator.xclear.xmd4p``    gd      1.288        forced
+tt       ``xdac_n.xml4rn``                     gd      1.286        shaping
+ss_cold  ``xloop.xintegrator.xclear.xmsw``     gd      1.415        forced
+ss_cold  ``xloop.xintegrator.xshare_p.xmsw``   gs      1.246        start-up
+ss_cold  ``xloop.xintegrator.xshare_p.xmzp``   gb_off  1.225        forced
+ss_cold  ``xloop.xintegrator.xshare_n.xmzp``   gb_off  1.222        forced
+ss_cold  ``xloop.xintegrator.xclear.xmgr2``    gs      1.181        forced
+ss_cold  ``xloop.xintegrator.xclear.xmiin``    ds      1.181        forced
+ss_cold  ``xloop.xintegrator.xclear.xmgrp2``   gd      1.180        forced
+ss_cold  ``xloop.xintegrator.xshare_p.xmd4n``  gs      1.179        start-up
+ss_cold  ``xloop.xintegrator.xshare_p.xmd4p``  gd      1.179        start-up
+ss_cold  ``xloop.xintegrator.xshare_n.xmd4n``  gs      1.178        start-up
+ff_hot   ``xloop.xintegrator.xclear.xmzp``     gb_off  1.428        forced
+ff_hot   ``xloop.xintegrator.xshare_p.xmzp``   gb_off  1.428        forced
+ff_hot   ``xloop.xintegrator.xshare_n.xmzp``   gb_off  1.422        shaping
+ff_hot   ``xloop.xintegrator.xclear.xmsw``     gd      1.414        forced
+ff_hot   ``xdac_p.xml7rn``                     gd      1.404        shaping
+ff_hot   ``xdac_p.xml7rp``                     gd      1.404        shaping
+ff_hot   ``xdac_n.xml7rn``                     gd      1.404        shaping
+ff_hot   ``xdac_n.xml7rp``                     gd      1.404        shaping
+ff_hot   ``xdac_p.xml8rn``                     gd      1.402        shaping
+ff_hot   ``xdac_p.xml8rp``                     gd      1.402        shaping
+=======  ====================================  ======  ===========  ========
+
+At tt and ss_cold the worst term is the clear switch's gate-to-drain voltage at the start of the
+forced clear (cycle 5) of the -0.9 V forced conversion. At ff_hot the worst term is the gate-to-well
+voltage of the same switch's ``xmzp`` at the same moment. The share switches' ``xmzp``, the clear
+switch itself and the DAC's bit-7 and bit-8 drivers at the first DAC step follow at 1.402 to
+1.428 V.
+
 Drawn core
 ----------
 
