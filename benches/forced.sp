@@ -21,10 +21,10 @@ vdiff diff 0 pwl(0 {level0} 421.875n {level0} 422.875n {level1} 921.875n {level1
 + 1421.875n {level2} 1422.875n {level3} 1921.875n {level3} 1922.875n {level4}
 + 2421.875n {level4} 2422.875n {level5})
 
-* Charge drawn from both integrator nodes after the first forced decision leaves the integrator
-* common mode 100 mV low as the second forced conversion begins.
-iint_p xadc.xcore.int_p 0 pwl(0 0 450n 0 450.1n {forced*33u} 460n {forced*33u} 460.1n 0)
-iint_n xadc.xcore.int_n 0 pwl(0 0 450n 0 450.1n {forced*33u} 460n {forced*33u} 460.1n 0)
+* Charge drawn from both integrator nodes in cycle 24 of the first forced conversion, after its
+* decision, leaves the integrator common mode 100 mV low as the second forced conversion begins.
+iint_p xadc.xcore.int_p 0 pwl(0 0 547n 0 547.1n {forced*33u} 557n {forced*33u} 557.1n 0)
+iint_n xadc.xcore.int_n 0 pwl(0 0 547n 0 547.1n {forced*33u} 557n {forced*33u} 557.1n 0)
 
 xadc vinp vinn vrefp vrefn vdd 0 clk rst_n plain force
 + tcode8 tcode7 tcode6 tcode_low tcode_low tcode_low tcode_low tcode_low tcode_low code decision hears
@@ -51,7 +51,8 @@ if vecmax(v(force)) lt half
     let k = k + 1
   end
 else
-  * forced run: decisions in cycle 20, common modes at the decision in cycle 9
+  * forced run: decisions in cycle 20; common modes and both differentials just before the
+  * comparator clock rises in cycle 18
   let k = 0
   while k < 6
     let start = 171.875e-9 + k*500e-9
@@ -63,13 +64,17 @@ else
       let bit = -1
     end
     echo "decision_$&k = $&bit"
-    let t = start + 9.5*15.625e-9
+    let t = start + 17.9*15.625e-9
     meas tran int_p find v(xadc.xcore.int_p) at=$&t
     meas tran int_n find v(xadc.xcore.int_n) at=$&t
     meas tran top_p find v(xadc.xcore.top_p) at=$&t
     meas tran top_n find v(xadc.xcore.top_n) at=$&t
     let offset = 500*(int_p + int_n - top_p - top_n)
     echo "cm_offset_$&k = $&offset"
+    let residue = 1000*(int_p - int_n)
+    echo "residue_$&k = $&residue"
+    let plates = 1000*(top_p - top_n)
+    echo "top_diff_$&k = $&plates"
     let k = k + 1
   end
 end

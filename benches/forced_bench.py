@@ -66,13 +66,20 @@ def main():
     forced = readings(forced_log)
     decisions = [forced[f"decision_{index}"] for index in range(len(EXPECTED))]
     offsets = [forced[f"cm_offset_{index}"] for index in range(len(EXPECTED))]
+    residues = [forced[f"residue_{index}"] for index in range(len(EXPECTED))]
+    plates = [forced[f"top_diff_{index}"] for index in range(len(EXPECTED))]
 
     print(f"line_code_m090 = {code_low:g}")
     print(f"line_code_p090 = {code_high:g}")
     for index, value in enumerate(inputs):
         print(f"level_{index}_mv = {1000 * value:.3f}")
+    for index in range(len(EXPECTED)):
+        print(f"forced_bench: decision {index} at {1000 * inputs[index]:.3f} mV: answered {decisions[index]:g},"
+              f" top plates {plates[index]:+.3f} mV, integrator {residues[index]:+.4f} mV,"
+              f" common-mode offset {offsets[index]:+.3f} mV")
     print(f"correct_decisions = {correct_decisions(decisions)}")
     print(f"forced_cm_offset_mv = {worst(offsets):.3f}")
+    print(f"forced_residue_mv = {worst(residues):.4f}")
     iterations = transient_iterations(line_log) + transient_iterations(forced_log)
     seconds = transient_seconds(line_log) + transient_seconds(forced_log)
     print(f"tran_iterations = {iterations}")

@@ -146,18 +146,18 @@ module logic_bench;
         where = $sformatf("conversion %0d cycle %0d (%s)", index, cycle, mode_name(index));
 
         // switches, clock and strobe
-        expect_clock = forced ? cycle == 9 : (cycle % 2 == 1 && cycle >= 7 && cycle <= 23);
-        expect_share = forced ? cycle <= 4 : (!plain_mode && (cycle == 25 || cycle == 26));
-        expect_clear = forced ? (cycle >= 5 && cycle <= 7)
+        expect_clock = forced ? cycle == 18 : (cycle % 2 == 1 && cycle >= 7 && cycle <= 23);
+        expect_share = forced ? cycle <= 8 : (!plain_mode && (cycle == 25 || cycle == 26));
+        expect_clear = forced ? (cycle >= 10 && cycle <= 30)
                               : ((plain_mode && cycle >= 1) || (settle && cycle >= 1 && cycle <= 5));
-        check(sample === (cycle <= 5), $sformatf("%s: sample %b", where, sample));
+        check(sample === (cycle <= (forced ? 12 : 5)), $sformatf("%s: sample %b", where, sample));
         check(comp_clk === expect_clock, $sformatf("%s: comp_clk %b", where, comp_clk));
         check(share === expect_share, $sformatf("%s: share %b", where, share));
         check(clear === expect_clear, $sformatf("%s: clear %b", where, clear));
         check(valid === (cycle >= 27), $sformatf("%s: valid %b", where, valid));
 
         // DAC
-        if (forced && cycle >= 7) begin
+        if (forced && cycle >= 14) begin
             check(down === forced_code[8:1] && up === ~forced_code[8:1]
                   && residue_p === forced_code[0] && residue_n === !forced_code[0],
                   $sformatf("%s: DAC down %b up %b residue %b%b against tcode %0d", where, down, up,
@@ -227,7 +227,7 @@ module logic_bench;
             @(negedge clk);
         end
         check(off_cycles >= 2, $sformatf("sampling off %0d cycles after reset, at least 2 expected", off_cycles));
-        // A forced conversion also tracks with the integrator in its cycles 0 to 4, so exactly
+        // A forced conversion also tracks with the integrator in its cycles 0 to 8, so exactly
         // six cycles are taken here and the schedule of the first conversion checks the rest.
         for (int cycle = 0; cycle < 6; cycle++) begin
             if (cycle > 0) @(negedge clk);

@@ -315,7 +315,7 @@ at 3.31 us of 4.18 us, and at 103,454 iterations it was far over its 42,000 in a
 testbench converts four times and averages the three conversions after the first, which clears
 the integrator (13.05 uW at tt in 32,977 iterations, 2026-12-20).
 
-**Still open: forced mode on the extracted core at ss_cold.** The forced testbench answered 4 of
+**Forced mode missed on the extracted core at ss_cold.** The forced testbench answered 4 of
 6 decisions and its common mode reached -17.2 mV in the conversion that starts 100 mV low
 (2026-12-20). The extracted wiring adds about 84 fF to each integrator node and 4 fF to each
 switch's boosted gate, which lowers the boost by about 0.07 V where the switch is weakest. A
@@ -324,7 +324,53 @@ the integrator held cleared in plain mode and the smaller plate-select devices, 
 of 2026-12-20 gave 6, 4 and 5 of 6 at tt, ss_cold and ff_hot and -10.9 mV at ss_cold. The wrong
 answers are the decisions one LSB above code 64 and one LSB below code 448, so at ss_cold forced
 mode's threshold at ±0.72 V lies about 1 LSB closer to mid-scale than the plain-mode line, a
-gain difference of about 0.5 %. Its cause is not found yet.
+gain difference of about 0.5 %. The causes and the fix follow.
+
+**The forced clear left part of the input on the integrator.** The forced testbench, rerun with
+both differentials printed at each decision (ss_cold, 2026-12-21), read -2.20, -1.98, -0.30,
+-0.18, +1.65 and +1.66 mV on the integrator for inputs of -726 to +730 mV. The integrator takes
+the input's differential while it is joined to the tracking top plates, and the three-cycle clear
+settles with a time constant of about 8.3 ns at ss_cold, so 0.3 % of the input stayed. Times
+g = 3.04 that is 1.7 LSB toward mid-scale, which is the whole miss. An eight-cycle clear
+(decision in cycle 14) gave 6 of 6 at ss_cold, but the integrator still read -0.24 mV at ss_cold
+and -0.20 mV at ff_hot at every decision, whatever the input, which is the clear's own release.
+At ff_hot the decision 1 LSB above code 64 still failed with +1.87 mV on the top plates.
+
+**The share and the clear overlapped.** The forced common mode read -1.2 mV at -0.72 V and
+-8.2 mV at +0.72 V at ss_cold, which looked like injection by the sign of the input. The
+integrator's common mode, printed at each edge of the forced conversions (ss_cold and ff_hot,
+2026-12-21), showed otherwise. The -0.72 V conversion was the first after start-up, whose
+integrator already held the input, and every conversion that took a 0.72 V step from a cleared
+integrator lost the same 5 to 6 mV at the edge of cycle 5, whichever its sign, while a 0 V
+conversion lost 0.3 mV there. At that edge the share opens and the clear closes. The clear's gate
+reached 1.43 V within 0.8 ns, while each share switch kept its gate near vdd for 1.5 ns more,
+because the switch grounds its boost plate before it pulls its gate down. In that window the clear
+drove current from the higher integrator node through the lower one and the share switch still on
+at the low side into its top plate, whose common mode rose 8 mV at ff_hot while the integrator's
+fell 5.4 mV, and the tracking input then restored only the top plates. At ss_cold the five-cycle
+share had not settled either: from a cleared integrator the 0.72 V step was 680 mV of 708 mV
+done at the end of cycle 4 (a time constant of about 24 ns, with one switch at 0.96 V and its
+threshold raised by the body effect), and its common mode was 6.3 mV low.
+
+Fix, in the controller: forced mode joins the integrator to the tracking top plates in cycles 0
+to 8, leaves cycle 9 empty, and holds it cleared from cycle 10 to 30 as plain mode does, so the
+integrator's differential collapses while the top plates still track, the sampling instant
+moves to cycle 13, the tcode lands in cycle 14 and the comparator decides in cycle 18 with the
+clear closed, exactly as in a plain-mode decision. The clear's release no longer comes before a
+forced decision. The forced testbench then gave 6 of 6 decisions at every corner with the
+integrator within 4 uV, and common-mode offsets of +0.4 to +1.7 mV at ss_cold, +2.2 to +2.3 mV
+at tt and +3.0 to +3.2 mV at ff_hot, for inputs of both signs and for the conversion that starts
+100 mV low (extracted core, 2026-12-21). The testbench's disturbance moved to cycle 24, after
+the first forced decision, because it fell on the new decision.
+
+At ff_hot the top plates read -5.82 and +1.68 mV at the decisions around code 64, -5.63 and
++1.88 mV around code 256 and -5.44 and +2.07 mV around code 448, so the forced threshold sits
+about 1.9 mV above the line's level at every code. That offset is the line's own: the plain
+conversions of -0.9 and +0.9 V end with residues of -2.17 and -1.67 mV on the top plates, both
+near half an LSB below their codes' centres, and the line through those two codes lies that far
+below the DAC levels that the tester codes select. The forced threshold must therefore follow the
+plain-mode transfer closely, and the integrator's residue is held by a project row to a tenth of
+an LSB after the aux pair's gain, 0.125 mV.
 
 Real-number model
 -----------------

@@ -135,19 +135,23 @@ module hears_control (
             end
 
             // sampling switches and comparator clock
-            sample   <= (phase_next == TRACK) || (run_next && cycle_next <= 5'd5);
-            comp_clk <= run_next && (forced_next ? (cycle_next == 5'd9)
+            sample   <= (phase_next == TRACK) || (run_next && cycle_next <= (forced_next ? 5'd12 : 5'd5));
+            comp_clk <= run_next && (forced_next ? (cycle_next == 5'd18)
                                                  : (odd_next && cycle_next >= 5'd7 && cycle_next <= 5'd23));
 
-            // integrator: forced mode reconnects it while tracking so that its common mode is restored,
-            // then clears it before its one decision in cycle 9
+            // integrator
+            // Forced mode joins the integrator to the tracking top plates in cycles 0 to 8 to restore
+            // its common mode, then holds it cleared from cycle 10 to 30, as plain mode does, so the
+            // clear starts while the top plates still track and the decision in cycle 18 sees none of
+            // the input. Cycle 9 stays empty because a switch's gate stays near vdd for up to 2 ns
+            // after its control falls, and a clear that closed meanwhile would drain the common mode.
             // Plain mode never shares and holds the integrator cleared from cycle 1 on, because an
             // open integrator follows the top plates through the off share switches and would add
             // g times that feedthrough to every decision.
             share <= (phase_next == TRACK)
-                     || (run_next && (forced_next ? (cycle_next <= 5'd4)
+                     || (run_next && (forced_next ? (cycle_next <= 5'd8)
                                                   : (!plain_next && (cycle_next == 5'd25 || cycle_next == 5'd26))));
-            clear <= run_next && (forced_next ? (cycle_next >= 5'd5 && cycle_next <= 5'd7)
+            clear <= run_next && (forced_next ? (cycle_next >= 5'd10 && cycle_next <= 5'd30)
                                               : ((plain_next && cycle_next >= 5'd1)
                                                  || (settle_next && cycle_next >= 5'd1 && cycle_next <= 5'd5)));
 
@@ -157,7 +161,7 @@ module hears_control (
                 down      <= 8'd0;
                 residue_p <= 1'b0;
                 residue_n <= 1'b0;
-            end else if (forced_next && cycle_next == 5'd7) begin
+            end else if (forced_next && cycle_next == 5'd14) begin
                 down      <= tcode[8:1];
                 up        <= ~tcode[8:1];
                 residue_p <= tcode[0];
@@ -178,7 +182,7 @@ module hears_control (
                 code <= forced_next ? tcode : bits;
             end
             valid <= run_next && cycle_next >= 5'd27;
-            if (run_next && forced_next && cycle_next == 5'd10) begin
+            if (run_next && forced_next && cycle_next == 5'd19) begin
                 decision <= comp;
             end
         end

@@ -32,7 +32,7 @@ def conversion_levels(mode, code, settle, dac):
     for cycle in range(CONVERSION_CYCLES):
         if cycle == 0:
             dac = {name: 0 for name in dac}
-        if forced and cycle == 7:
+        if forced and cycle == 14:
             for bit in BITS:
                 level = (code >> bit) & 1
                 dac[f"down{bit}"], dac[f"up{bit}"] = level, 1 - level
@@ -45,11 +45,11 @@ def conversion_levels(mode, code, settle, dac):
             else:
                 dac[f"down{bit}"], dac[f"up{bit}"] = level, 1 - level
         levels = dict(dac)
-        levels["sample"] = int(cycle <= 5)
+        levels["sample"] = int(cycle <= (12 if forced else 5))
         if forced:
-            levels["comp_clk"] = int(cycle == 9)
-            levels["share"] = int(cycle <= 4)
-            levels["clear"] = int(5 <= cycle <= 7)
+            levels["comp_clk"] = int(cycle == 18)
+            levels["share"] = int(cycle <= 8)
+            levels["clear"] = int(10 <= cycle <= 30)
         else:
             levels["comp_clk"] = int(cycle % 2 == 1 and 7 <= cycle <= 23)
             levels["share"] = int(mode != "plain" and cycle in (25, 26))

@@ -65,12 +65,13 @@ module hears_control_test;
     endtask
 
     // run one conversion from its track phase, recording the integrator and clock activity
-    int shares_after_sample, clears_before_first_decision, clock_pulses, first_clock_cycle;
+    int shares_after_sample, clears_before_first_decision, cleared_decisions, clock_pulses, first_clock_cycle;
     task automatic run_conversion;
         int cycle_count;
         bit seen_clock;
         shares_after_sample = 0;
         clears_before_first_decision = 0;
+        cleared_decisions = 0;
         clock_pulses = 0;
         first_clock_cycle = -1;
         seen_clock = 0;
@@ -81,6 +82,7 @@ module hears_control_test;
             if (!sample && share && cycle_count > 6) shares_after_sample++;
             if (clear && !seen_clock) clears_before_first_decision++;
             if (comp_clk && !seen_clock) first_clock_cycle = cycle_count;
+            if (comp_clk && clear) cleared_decisions++;
             if (comp_clk) begin
                 seen_clock = 1;
                 clock_pulses++;
@@ -158,7 +160,8 @@ module hears_control_test;
         run_conversion();
         check(shares_after_sample == 0, "forced mode never shares the residue");
         check(clears_before_first_decision > 0, "forced mode clears before its decision");
-        check(clock_pulses == 1 && first_clock_cycle == 9, $sformatf("forced clock %0d pulses from cycle %0d", clock_pulses, first_clock_cycle));
+        check(clock_pulses == 1 && first_clock_cycle == 18, $sformatf("forced clock %0d pulses from cycle %0d", clock_pulses, first_clock_cycle));
+        check(cleared_decisions == 1, "forced mode decides with the integrator held cleared, as plain mode does");
         check(decision == 1'b1, "input above tcode 256 decides 1");
         input_lsb = 0.2;
         run_conversion();
