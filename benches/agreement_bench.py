@@ -16,14 +16,14 @@ from run_cost import transient_iterations
 
 DECK = "benches/agreement.sp"
 CYCLE_NS = 15.625
-FIRST_START_NS = 171.875
+FIRST_START_NS = 265.625
 CONVERSION_NS = 500.0
 VALID_CYCLE = 27
 PLAIN_INPUTS = (-0.9, -0.45, 0.0, 0.45, 0.9)
 SHAPING_INPUT = 0.3
 SHAPING_CONVERSIONS = 4
 INPUT_LEAD_NS = 250.0
-STOP_NS = 4640.0
+STOP_NS = 4733.75
 
 
 def stimulus():

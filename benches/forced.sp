@@ -5,26 +5,26 @@ HEARS forced-mode decisions
 
 * The deck runs twice at the same corner and sample. With forced=0 it converts -0.9 and 0.9 V in
 * plain mode; with forced=1 it forces the six levels that the first run's line gives (conversion
-* k starts at 171.875 ns + k * 500 ns).
-.param forced=0 tstop=1140n
+* k starts at 265.625 ns + k * 500 ns).
+.param forced=0 tstop=1233.75n
 .param level0=-0.9 level1=0.9 level2=0 level3=0 level4=0 level5=0
 vplain plain 0 {(1-forced)*vdd}
 vforce force 0 {forced*vdd}
 
 * tester codes 64, 64, 256, 256, 448, 448
-vtcode8 tcode8 0 pwl(0 0 1071.875n 0 1071.975n {vdd})
-vtcode7 tcode7 0 pwl(0 0 2071.875n 0 2071.975n {vdd})
-vtcode6 tcode6 0 pwl(0 {vdd} 1071.875n {vdd} 1071.975n 0 2071.875n 0 2071.975n {vdd})
+vtcode8 tcode8 0 pwl(0 0 1165.625n 0 1165.725n {vdd})
+vtcode7 tcode7 0 pwl(0 0 2165.625n 0 2165.725n {vdd})
+vtcode6 tcode6 0 pwl(0 {vdd} 1165.625n {vdd} 1165.725n 0 2165.625n 0 2165.725n {vdd})
 vtcode_low tcode_low 0 0
 
-vdiff diff 0 pwl(0 {level0} 421.875n {level0} 422.875n {level1} 921.875n {level1} 922.875n {level2}
-+ 1421.875n {level2} 1422.875n {level3} 1921.875n {level3} 1922.875n {level4}
-+ 2421.875n {level4} 2422.875n {level5})
+vdiff diff 0 pwl(0 {level0} 515.625n {level0} 516.625n {level1} 1015.625n {level1} 1016.625n {level2}
++ 1515.625n {level2} 1516.625n {level3} 2015.625n {level3} 2016.625n {level4}
++ 2515.625n {level4} 2516.625n {level5})
 
 * Charge drawn from both integrator nodes in cycle 24 of the first forced conversion, after its
 * decision, leaves the integrator common mode 100 mV low as the second forced conversion begins.
-iint_p xadc.xcore.int_p 0 pwl(0 0 547n 0 547.1n {forced*33u} 557n {forced*33u} 557.1n 0)
-iint_n xadc.xcore.int_n 0 pwl(0 0 547n 0 547.1n {forced*33u} 557n {forced*33u} 557.1n 0)
+iint_p xadc.xcore.int_p 0 pwl(0 0 640.75n 0 640.85n {forced*33u} 650.75n {forced*33u} 650.85n 0)
+iint_n xadc.xcore.int_n 0 pwl(0 0 640.75n 0 640.85n {forced*33u} 650.75n {forced*33u} 650.85n 0)
 
 xadc vinp vinn vrefp vrefn vdd 0 clk rst_n plain force
 + tcode8 tcode7 tcode6 tcode_low tcode_low tcode_low tcode_low tcode_low tcode_low code decision hears
@@ -44,7 +44,7 @@ if vecmax(v(force)) lt half
   * plain run: codes in cycle 29 of conversions 0 and 1
   let k = 0
   while k < 2
-    let t = 171.875e-9 + k*500e-9 + 29.5*15.625e-9
+    let t = 265.625e-9 + k*500e-9 + 29.5*15.625e-9
     let code_read = -1
     meas tran code_read find v(code) at=$&t
     echo "line_code_$&k = $&code_read"
@@ -55,7 +55,7 @@ else
   * comparator clock rises in cycle 18
   let k = 0
   while k < 6
-    let start = 171.875e-9 + k*500e-9
+    let start = 265.625e-9 + k*500e-9
     let t = start + 20.5*15.625e-9
     let decided = -1
     meas tran decided find v(decision) at=$&t

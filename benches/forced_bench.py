@@ -54,13 +54,13 @@ def main():
         deck = handle.read()
 
     # plain run for the line
-    line_log = simulate("line", prepare(deck, root, header, netlist, {"forced": 0, "tstop": "1140n"}), folder)
+    line_log = simulate("line", prepare(deck, root, header, netlist, {"forced": 0, "tstop": "1233.75n"}), folder)
     line = readings(line_log)
     code_low, code_high = line["line_code_0"], line["line_code_1"]
     inputs = levels(code_low, code_high)
 
     # forced run at the six levels
-    parameters = {"forced": 1, "tstop": "3140n"}
+    parameters = {"forced": 1, "tstop": "3233.75n"}
     parameters.update({f"level{index}": f"{value:.6f}" for index, value in enumerate(inputs)})
     forced_log = simulate("forced", prepare(deck, root, header, netlist, parameters), folder)
     forced = readings(forced_log)

@@ -149,7 +149,7 @@ module logic_bench;
         expect_clock = forced ? cycle == 18 : (cycle % 2 == 1 && cycle >= 7 && cycle <= 23);
         expect_share = forced ? cycle <= 8 : (!plain_mode && (cycle == 25 || cycle == 26));
         expect_clear = forced ? (cycle >= 10 && cycle <= 30)
-                              : ((plain_mode && cycle >= 1) || (settle && cycle >= 1 && cycle <= 5));
+                              : ((plain_mode && (cycle >= 1 || !settle)) || (settle && cycle >= 1 && cycle <= 5));
         check(sample === (cycle <= (forced ? 12 : 5)), $sformatf("%s: sample %b", where, sample));
         check(comp_clk === expect_clock, $sformatf("%s: comp_clk %b", where, comp_clk));
         check(share === expect_share, $sformatf("%s: share %b", where, share));
@@ -228,8 +228,8 @@ module logic_bench;
         end
         check(off_cycles >= 2, $sformatf("sampling off %0d cycles after reset, at least 2 expected", off_cycles));
         // A forced conversion also tracks with the integrator in its cycles 0 to 8, so exactly
-        // six cycles are taken here and the schedule of the first conversion checks the rest.
-        for (int cycle = 0; cycle < 6; cycle++) begin
+        // twelve cycles are taken here and the schedule of the first conversion checks the rest.
+        for (int cycle = 0; cycle < 12; cycle++) begin
             if (cycle > 0) @(negedge clk);
             check(sample && share && !clear && !comp_clk && !valid && up === 8'd0 && down === 8'd0
                   && !residue_p && !residue_n, $sformatf("outputs %b in cycle %0d of tracking after reset", outputs, cycle));

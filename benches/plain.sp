@@ -10,8 +10,8 @@ vforce force 0 0
 vtcode tcode 0 0
 
 * input: -0.9, -0.45, 0, 0.45, 0.9 V, each changed 250 ns before its conversion starts
-* (conversion k starts at 171.875 ns + k * 500 ns)
-.param t1=421.875n t2=921.875n t3=1421.875n t4=1921.875n
+* (conversion k starts at 265.625 ns + k * 500 ns)
+.param t1=515.625n t2=1015.625n t3=1515.625n t4=2015.625n
 vdiff diff 0 pwl(0 -0.9 {t1} -0.9 {t1+1n} -0.45 {t2} -0.45 {t2+1n} 0 {t3} 0 {t3+1n} 0.45
 + {t4} 0.45 {t4+1n} 0.9)
 
@@ -24,13 +24,13 @@ set num_threads=1
 * XSPICE devices cut trtol to 1 by default, which doubles the run time; reltol stays tight.
 set xtrtol=7
 save code
-tran 100p 2640n 0 2n uic
+tran 100p 2733.75n 0 2n uic
 
 * read each code in cycle 29 of its conversion
 let codes = vector(5)
 let k = 0
 while k < 5
-  let t = 171.875e-9 + k*500e-9 + 29.5*15.625e-9
+  let t = 265.625e-9 + k*500e-9 + 29.5*15.625e-9
   let code_read = -1
   meas tran code_read find v(code) at=$&t
   let codes[k] = code_read

@@ -18,13 +18,13 @@ set num_threads=1
 * XSPICE devices cut trtol to 1 by default, which doubles the run time; reltol stays tight.
 set xtrtol=7
 save vdd vrefp_s i(vdd) i(vrefp_source) code
-tran 100p 2175n 0 2n uic
+tran 100p 2268.75n 0 2n uic
 
 * the codes must follow the rising input, or the controller did not run
 let codes = vector(4)
 let k = 0
 while k < 4
-  let t = 171.875e-9 + k*500e-9 + 29.5*15.625e-9
+  let t = 265.625e-9 + k*500e-9 + 29.5*15.625e-9
   let code_read = -1
   meas tran code_read find v(code) at=$&t
   let codes[k] = code_read
@@ -36,8 +36,8 @@ if vecmax(codes) - vecmin(codes) lt 30
 end
 
 * average over the three conversions that follow the first, which clears the integrator
-meas tran vdd_current avg i(vdd) from=671.875n to=2171.875n
-meas tran vrefp_current avg i(vrefp_source) from=671.875n to=2171.875n
+meas tran vdd_current avg i(vdd) from=765.625n to=2265.625n
+meas tran vrefp_current avg i(vrefp_source) from=765.625n to=2265.625n
 let supply = vecmax(v(vdd))
 let reference = vecmax(v(vrefp_s))
 let vdd_uw = -1e6*supply*vdd_current

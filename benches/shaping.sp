@@ -4,13 +4,13 @@ HEARS shaping-mode conversions
 .include $ROOT/benches/hears_sources.spice
 
 * two plain conversions for the line, then shaping from conversion 2
-* (conversion k starts at 171.875 ns + k * 500 ns)
-vplain plain 0 pwl(0 {vdd} 1071.875n {vdd} 1071.975n 0)
+* (conversion k starts at 265.625 ns + k * 500 ns)
+vplain plain 0 pwl(0 {vdd} 1165.625n {vdd} 1165.725n 0)
 vforce force 0 0
 vtcode tcode 0 0
 
 * input: -0.9 V, 0.9 V, then 0.3 V
-vdiff diff 0 pwl(0 -0.9 421.875n -0.9 422.875n 0.9 921.875n 0.9 922.875n 0.3)
+vdiff diff 0 pwl(0 -0.9 515.625n -0.9 516.625n 0.9 1015.625n 0.9 1016.625n 0.3)
 
 xadc vinp vinn vrefp vrefn vdd 0 clk rst_n plain force
 + tcode tcode tcode tcode tcode tcode tcode tcode tcode code decision hears
@@ -21,14 +21,14 @@ set num_threads=1
 * XSPICE devices cut trtol to 1 by default, which doubles the run time; reltol stays tight.
 set xtrtol=7
 save code xadc.xcore.top_p xadc.xcore.top_n xadc.xcore.int_p xadc.xcore.int_n
-tran 100p 6140n 0 2n uic
+tran 100p 6233.75n 0 2n uic
 
 * read codes in cycle 29 and common modes in the first decision (cycle 7)
 let codes = vector(12)
 let offsets = vector(12)
 let k = 0
 while k < 12
-  let start = 171.875e-9 + k*500e-9
+  let start = 265.625e-9 + k*500e-9
   let t = start + 29.5*15.625e-9
   let code_read = -1
   meas tran code_read find v(code) at=$&t
@@ -48,7 +48,7 @@ let sum_xy = 0
 let sum_xx = 0
 let k = 2
 while k < 12
-  let start = 171.875e-9 + k*500e-9
+  let start = 265.625e-9 + k*500e-9
   let t = start + 24.9*15.625e-9
   meas tran int_p find v(xadc.xcore.int_p) at=$&t
   meas tran int_n find v(xadc.xcore.int_n) at=$&t
@@ -75,10 +75,10 @@ let mean_code = mean(kept)
 let mean_error_lsb = floor(1000*abs(mean_code - (intercept + 0.3*slope)) + 0.5)/1000
 
 * integrator swing over the shaping conversions
-let t_shaping = 171.875e-9 + 2*500e-9
+let t_shaping = 265.625e-9 + 2*500e-9
 let int_diff = v(xadc.xcore.int_p) - v(xadc.xcore.int_n)
-meas tran int_high max int_diff from=$&t_shaping to=6140n
-meas tran int_low min int_diff from=$&t_shaping to=6140n
+meas tran int_high max int_diff from=$&t_shaping to=6233.75n
+meas tran int_low min int_diff from=$&t_shaping to=6233.75n
 let integrator_peak_mv = 1000*max(abs(int_high), abs(int_low))
 
 * worst common-mode difference over the kept conversions, with its sign

@@ -3,7 +3,7 @@ HEARS conversions after power-up
 .include $ROOT/benches/hears_harness.spice
 
 * Supply, reference and input ramp together from 0 V in 100 ns with every capacitor empty;
-* reset is released at 150 ns, so conversion k starts at 296.875 ns + k * 500 ns.
+* reset is released at 150 ns, so conversion k starts at 390.625 ns + k * 500 ns.
 vdd vdd 0 pwl(0 0 100n {vdd})
 vrefp_source vrefp_s 0 pwl(0 0 100n {vref})
 rrefp vrefp_s vrefp 50
@@ -31,12 +31,12 @@ set num_threads=1
 * XSPICE devices cut trtol to 1 by default, which doubles the run time; reltol stays tight.
 set xtrtol=7
 save code
-tran 100p 1765n 0 2n uic
+tran 100p 1858.75n 0 2n uic
 
 let codes = vector(3)
 let k = 0
 while k < 3
-  let t = 296.875e-9 + k*500e-9 + 29.5*15.625e-9
+  let t = 390.625e-9 + k*500e-9 + 29.5*15.625e-9
   let code_read = -1
   meas tran code_read find v(code) at=$&t
   let codes[k] = code_read

@@ -372,6 +372,24 @@ below the DAC levels that the tester codes select. The forced threshold must the
 plain-mode transfer closely, and the integrator's residue is held by a project row to a tenth of
 an LSB after the aux pair's gain, 0.125 mV.
 
+**The shaping common mode started 20 mV low at ss_cold.** The shaping testbench's common-mode
+offset read -12.8 mV at ss_cold on the extracted core. Printed at each edge (shaping testbench,
+ss_cold, 2026-12-21), the integrator's common mode was already 19.8 mV below the input's when the
+first conversion began, and it fell by 1.0 mV more in each plain conversion. Two causes added up.
+The start-up track of six cycles charges the integrator from 0 V through the share switches, whose
+time constant from an empty integrator is about 28 ns at ss_cold, so 3 % was still missing. And in
+plain mode the clear opened in cycle 0 of every conversion and closed again in cycle 1, and each
+time it closes its boost plate, grounded while the switch is off, takes about 30 fC from the
+integrator, which nothing in plain mode gives back. The shares of the shaping conversions then
+moved the integrator only a quarter of the way back each time, so the kept conversions began
+13 mV off. Fix, in the controller: the start-up track lasts 12 cycles, and plain mode keeps the
+clear closed from one conversion to the next, opening it only around a share. Every testbench's
+first conversion now starts 93.75 ns later. The integrator then started shaping 2.3 mV low and
+settled toward 6 mV low, because each share still takes about 1 mV from it, and the offset at the
+first decision read -3.2 to -4.5 mV over the kept conversions at ss_cold and -3.6 mV at tt.
+The plain codes at tt became 16, 136, 255, 375 and 495, one code nearer the centre at both ends,
+in 36,819 iterations instead of 37,813.
+
 Real-number model
 -----------------
 

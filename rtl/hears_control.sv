@@ -29,7 +29,7 @@ module hears_control (
     } phase_t;
 
     localparam int WaitCycles  = 2;
-    localparam int TrackCycles = 6;
+    localparam int TrackCycles = 12;
 
     // reset release, synchronised to clk
     logic [1:0] release_sync;
@@ -145,14 +145,16 @@ module hears_control (
             // clear starts while the top plates still track and the decision in cycle 18 sees none of
             // the input. Cycle 9 stays empty because a switch's gate stays near vdd for up to 2 ns
             // after its control falls, and a clear that closed meanwhile would drain the common mode.
-            // Plain mode never shares and holds the integrator cleared from cycle 1 on, because an
-            // open integrator follows the top plates through the off share switches and would add
-            // g times that feedthrough to every decision.
+            // Plain mode never shares and holds the integrator cleared, because an open integrator
+            // follows the top plates through the off share switches and would add g times that
+            // feedthrough to every decision. The clear stays closed from one plain conversion to the
+            // next, because each time it closes its boost plate takes about 30 fC from the integrator
+            // and nothing in plain mode restores the common mode.
             share <= (phase_next == TRACK)
                      || (run_next && (forced_next ? (cycle_next <= 5'd8)
                                                   : (!plain_next && (cycle_next == 5'd25 || cycle_next == 5'd26))));
             clear <= run_next && (forced_next ? (cycle_next >= 5'd10 && cycle_next <= 5'd30)
-                                              : ((plain_next && cycle_next >= 5'd1)
+                                              : ((plain_next && (cycle_next >= 5'd1 || !settle_next))
                                                  || (settle_next && cycle_next >= 5'd1 && cycle_next <= 5'd5)));
 
             // DAC rests at mid reference until the sampling instant

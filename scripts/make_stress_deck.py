@@ -7,8 +7,8 @@ import pathlib
 CYCLE_NS = 15.625
 EDGE_NS = 0.1
 RESET_NS = 150.0
-START_NS = 296.875
-TRACK_CYCLES = 6
+START_NS = 390.625
+TRACK_CYCLES = 12
 CONVERSION_CYCLES = 32
 INPUT_LEAD_NS = 250.0
 BITS = range(8, 0, -1)
@@ -53,7 +53,7 @@ def conversion_levels(mode, code, settle, dac):
         else:
             levels["comp_clk"] = int(cycle % 2 == 1 and 7 <= cycle <= 23)
             levels["share"] = int(mode != "plain" and cycle in (25, 26))
-            levels["clear"] = int((mode == "plain" and cycle >= 1) or (settle and 1 <= cycle <= 5))
+            levels["clear"] = int((mode == "plain" and (cycle >= 1 or not settle)) or (settle and 1 <= cycle <= 5))
         cycles.append(levels)
     return cycles, dac
 

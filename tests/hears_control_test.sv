@@ -107,7 +107,7 @@ module hears_control_test;
         check(known({sample, comp_clk, up, down, residue_p, residue_n, share, clear, code, valid, decision}),
               "known outputs in reset");
 
-        // reset order: off at least 2 cycles, track with the integrator for 6, then clear
+        // reset order: off at least 2 cycles, track with the integrator for 12, then clear
         rst_n = 1'b1;
         wait_cycles = 0;
         while (!sample) begin
@@ -121,7 +121,7 @@ module hears_control_test;
             @(negedge clk);
             track_cycles++;
         end
-        check(track_cycles == 6, $sformatf("tracked with the integrator %0d cycles", track_cycles));
+        check(track_cycles == 12, $sformatf("tracked with the integrator %0d cycles", track_cycles));
         check(!valid, "valid low before the first conversion");
         while (!clear) begin
             check(!comp_clk, "no decision before the clear");
