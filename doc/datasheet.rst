@@ -64,7 +64,8 @@ Operation
 ---------
 
 After you release ``rst_n``, the sampling switches stay off for at least 2 cycles while their
-bootstrap capacitors charge, then track for 6 cycles with the integrator connected. ``valid``
+bootstrap capacitors charge, then track for 12 cycles with the integrator connected, which
+sets the integrator's common mode. ``valid``
 stays low until the first conversion is over. Each conversion then runs as follows.
 
 .. list-table::
@@ -89,12 +90,14 @@ stays low until the first conversion is over. Each conversion then runs as follo
 The first conversion after reset or after a change of ``plain`` or ``force`` clears the
 integrator in cycles 1 to 5, so you should discard it in shaping mode.
 
-**Plain mode** (``plain`` high) holds the integrator cleared from cycle 1 to 31. Use it for
-code-density tests of the DAC and comparator alone.
+**Plain mode** (``plain`` high) holds the integrator cleared from one conversion to the next
+(from cycle 1 in the first plain conversion). Use it for code-density tests of the DAC and
+comparator alone.
 
 **Forced mode** (``force`` high, whatever ``plain`` is) is for the production tester. The
-integrator is connected to the tracking top plates in cycles 0 to 4 and cleared in cycles 5 to
-7, the DAC takes all of ``tcode`` in cycle 7, and the comparator decides once in cycle 9.
+sampling switches track until cycle 12, the integrator is connected to the tracking top plates in
+cycles 0 to 8 and held cleared from cycle 10 to 30, the DAC takes all of ``tcode`` in cycle 14,
+and the comparator decides once in cycle 18, with the integrator cleared as in plain mode.
 ``decision`` holds the answer and ``code`` shows ``tcode``. Forced mode is specified for tester
 codes whose level lies within 0.9 V of the input, which a code-transition test never leaves.
 Because the whole code lands at once, each top plate moves by half of the input's distance from

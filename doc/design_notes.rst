@@ -192,7 +192,7 @@ starts 100 mV low recovered only to -18 mV. The converter answered 4 of 6 forced
 ss_cold and its shaping common mode read -7.0 mV. Fix: the 48 fF capacitor is back, with the
 cross-coupled paths and the early grounding kept, which gives 6 of 6 and -4.47 mV at ss_cold.
 
-**Still open.** With the 48 fF capacitor the core reads 1.455, 1.451 and 1.566 V at tt,
+**Left open after attempt 3.** With the 48 fF capacitor the core read 1.455, 1.451 and 1.566 V at tt,
 ss_cold and ff_hot. The worst terms are the gate-to-well voltage of ``xmzp`` while it is off,
 whose well is the boosted plate and whose source follows a terminal below 0.3 V at start-up,
 and the gate-to-source voltage of the switches in the 0.4 V window. At ff_hot the comparator's
@@ -254,6 +254,44 @@ voltage of the same switch's ``xmzp`` at the same moment. The share switches' ``
 switch itself and the DAC's bit-7 and bit-8 drivers at the first DAC step follow at 1.402 to
 1.428 V.
 
+With the new forced-mode timing and the 12-cycle start-up track (stress testbench, extracted core,
+2026-12-21) the core read 1.395, 1.465 and 1.428 V. The worst at ss_cold moved to the clear of the
+first conversion after start-up, which closes on the input's differential that the start-up track
+left on the integrator. Printed at that moment, the clear's boost plate rose to 0.77 V while its
+lower terminal sat at 0.15 V and its higher one at 1.05 V: the PMOS link to the higher terminal
+(``xmbbp``) outpulls the minimum cross path to the lower one, so the gate rose a whole boost above
+a point 0.6 V over the lower terminal.
+
+**Attempt 4: a stronger path to the lower terminal.** On the schematic, the cross paths' link
+devices (``xmxa1``, ``xmxb1``) four times wider and the PMOS links halved took ss_cold from 1.587
+to 1.533 V and the clear at ff_hot from 1.565 to 1.517 V, but left ``xmzp`` at 1.566 V at ff_hot,
+and the tt run stopped with timestep too small. The schematic reads higher than the extracted core
+throughout, so the change was not carried into the layout. Not kept.
+
+**Attempt 5: a 32 fF boost capacitor.** The boost falls from about 0.89 to 0.84 of vdd on the
+extracted gate. The core read 1.354, 1.409 and 1.404 V at tt, ss_cold and ff_hot, with the DAC's
+drivers now the worst at ff_hot and the gate-to-well term of ``xmzp`` out of the ten worst there.
+At ss_cold, where the switches are weakest, forced mode still answered 6 of 6 with a common-mode
+offset of -2.0 mV and 8 uV on the integrator, and the shaping common mode read -4.2 mV with
+alpha 0.768 instead of 0.761. Kept. A 25 fF capacitor gave 1.321, 1.356 and 1.404 V but missed at
+ss_cold, where the forced common mode read -7.4 mV, the forced residue -0.24 mV and the shaping
+common mode -5.4 mV.
+
+**Attempt 6: the clear closed whenever the integrator is joined to the tracking plates.** With
+the clear closed through the start-up track and the forced share, the clear never closes on a
+large differential, and with the 32 fF capacitor the core read 1.291, 1.211 and 1.404 V, meeting
+1.32 V at tt and ss_cold. Forced mode at ss_cold then read a common-mode offset of +7.0 mV,
+because the integrator settles to a point between the top plates set by the two share switches'
+conductances, which differ with the input's level. Not kept.
+
+**Still open.** At ff_hot the DAC's bit-7 and bit-8 reference inverters (1.404 V, gate to drain at
+the first DAC step) and the delay-tap inverter ``xmd4n``/``xmd4p`` of each integrator switch
+(1.40 V, its input node ``on_d2n`` held only by a starved device and kicked above vdd as the
+switch's gate boosts) are the worst terms. At tt and ss_cold the clear's start on a large
+differential remains the worst. A fix needs the boost plate tied to the lower terminal alone
+whenever the terminals lie far apart, or the boost delayed until they have come together, and
+the delay taps' slow nodes shielded from the boosted gate.
+
 Drawn core
 ----------
 
@@ -291,9 +329,11 @@ the integrator's tracks. Fix: 2 um of space, which leaves 6.2 fF and 5.9 fF on t
 **Still open: the clear leaves -150 uV on the extracted integrator.** The schematic leaves
 -1 uV. The clear switch's two terminals couple unequally to its own bottom plate and control
 nodes (2.9 fF against 1.0 fF for the bottom plate), so its edges push unequal charge into
-int_p and int_n. In plain and forced mode, which clear every conversion, this acts as a static
-offset of about 0.3 mV at tt. Symmetric tracks inside ``boosted_switch`` are the fix, not yet
-drawn.
+int_p and int_n. In plain and forced mode, which cleared every conversion before their decisions,
+this acted as a static offset of about 0.3 mV at tt. Both modes now decide with the clear closed
+(see the forced-mode entries below), so the release reaches only the decisions of the first
+conversion after a change into shaping mode, about 0.6 mV after g in a conversion that the loop
+then corrects. Symmetric tracks inside ``boosted_switch`` are still the fix and are not drawn yet.
 
 **The extracted core's plain codes lay off the line.** In the full run of 2026-12-20 the codes for
 -0.9, -0.45, 0, 0.45 and 0.9 V at tt were 17, 136, 255, 375 and 495, where the model with the

@@ -218,9 +218,10 @@ names the part of the work that brings it.
        threshold lies 0.45 LSB from the line's level at all three codes. Because the line's ends
        are whole codes, an ideal converter has only 0.5 LSB of margin there in the worst case.
      - costs a binding row
-     - The forced decision must see none of the input on the integrator. The cause is mended,
-       by a longer or stronger clear or by a sequence that never gives the integrator the
-       input's differential, and the residue is printed and held at every corner.
+     - Forced mode joins the integrator in cycles 0 to 8, leaves cycle 9 empty and holds it
+       cleared from cycle 10 to 30, so its differential collapses while the top plates still
+       track and the decision in cycle 18 is taken with the clear closed, as in plain mode. The
+       residue is printed and held to 0.125 mV at every corner.
      - forced testbench figure ``forced_residue_mv`` (the integrator's differential at each
        forced decision), held by a project row at every corner, and ``correct_decisions``
        (row ``forced_decisions``) at every corner
@@ -230,8 +231,12 @@ names the part of the work that brings it.
        -10.9 mV. The circuit is mirrored and should give one value, so the boosted switches
        inject unequally depending on which terminal is higher.
      - costs a row
-     - The injection is made independent of which terminal is higher, and both input signs
-       are checked.
+     - Printed at every edge, the loss did not follow the sign: every conversion that took a
+       0.72 V step from a cleared integrator lost 5 to 6 mV where the share opened and the clear
+       closed at one edge, because the share switch's gate stays near vdd for 1.5 ns after its
+       control falls. The -1.2 mV case was the first conversion after start-up. Forced mode now
+       leaves a cycle between the two, the start-up track lasts 12 cycles, and plain mode keeps
+       the clear closed, so the integrator's common mode is set before shaping starts.
      - forced and shaping testbenches, project rows ``forced_common_mode`` and
        ``integrator_common_mode`` at every corner, with inputs of both signs
    * - 23

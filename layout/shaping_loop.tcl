@@ -420,7 +420,7 @@ namespace eval integrator {
         mgr1 {0.15 0.13} mgr2 {0.15 0.13} mgrp1 {0.3 0.13} mgrp2 {0.3 0.13} \
         mof1 {0.15 0.13} mof2 {0.15 0.13} mofp1 {0.3 0.13} mofp2 {0.3 0.13} \
         moun {0.15 0.13} moup {0.3 0.13} \
-        cboost {5.6 5.6} cd1 {1.14 1.15} \
+        cboost {4.6 4.6} cd1 {1.14 1.15} \
         xmsi_n {0.3 0.13} xmsi_p {0.6 0.13} xmso_n {0.3 0.13} xmso_p {0.6 0.13} \
         xmci_n {0.3 0.13} xmci_p {0.6 0.13} xmco_n {0.3 0.13} xmco_p {0.6 0.13} \
         xmdum_n {0.25 0.13} xmdum_p {0.25 0.13} cint {23.4 23.4}]
@@ -605,6 +605,7 @@ proc integrator::rail_via {x y} {
 
 proc integrator::boosted_switch {} {
     variable at
+    variable size
     variable net
     variable centre
     set at [dict create]
@@ -738,7 +739,8 @@ proc integrator::boosted_switch {} {
     set cy 2.3
     capacitor cboost $cx $cy
     set riser_x [lindex [where mbbp.r] 0]
-    rect m5 [expr {$cx + 3.3}] [expr {$cy - 0.31}] [expr {$riser_x + 0.31}] [expr {$cy + 0.31}]
+    set plate_edge [expr {$cx + [lindex [dict get $size cboost] 0] / 2.0 + 0.5}]
+    rect m5 $plate_edge [expr {$cy - 0.31}] [expr {$riser_x + 0.31}] [expr {$cy + 0.31}]
     via via4 $riser_x $cy
     wire top $tap {C 0} [list $cy]
     rect m6 [expr {$tap - 0.82}] [expr {$cy - 0.82}] $cx [expr {$cy + 0.82}]

@@ -106,13 +106,15 @@ In the controller the force pin is the port `force_mode`, because `force` is a V
 Forced mode is specified for tester codes whose level lies within 0.9 V of the input, which a
 code-transition test never leaves. The whole of tcode lands at once, so each top plate moves by
 half of the input's distance from that level, and a farther code would drive the plates past the
-rails. Forced mode sets the whole DAC from tcode in cycle 7, connects the integrator to the tracking top
-plates in cycles 0 to 4 and clears it in cycles 5 to 7, so that its common mode is set again every
-conversion, and decides once in cycle 9. Plain mode holds the integrator cleared from cycle 1 to 31, because an open integrator
-follows the top plates by 0.2 % and the aux pair would add three times that to every decision.
+rails. Forced mode tracks until cycle 12, connects the integrator to the tracking top plates in
+cycles 0 to 8, so that its common mode is set again every conversion, holds it cleared from cycle
+10 to 30, sets the whole DAC from tcode in cycle 14 and decides once in cycle 18, with the
+integrator cleared as in a plain-mode decision. Plain mode holds the integrator cleared from one
+conversion to the next, because an open integrator follows the top plates by 0.2 % and the aux
+pair would add three times that to every decision.
 A conversion that follows reset or a change of plain or force clears the integrator in cycles 1 to 5. After reset the sampling switches stay off for at
 least 2 cycles while the bootstrap capacitors charge, then track with the integrator connected for
-6 cycles before the first conversion.
+12 cycles before the first conversion, which sets the integrator's common mode.
 
 ## Files
 
