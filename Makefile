@@ -9,7 +9,7 @@ COSIM := build/rtl/hears_cosim.vvp
 MODEL_TB := rtl/hears_control.sv model/hears_core_model.sv model/hears_model_tb.sv
 CROSSING_CONFIG := benches/crossings.toml
 CROSSINGS := ss_cold_high,ff_hot_low,sf_low,fs_low,ss_cold_bcs,ff_hot_wcs
-CROSSING_BENCHES ?= comparator plain noise stress
+CROSSING_BENCHES ?= comparator plain noise stress forced shaping
 
 .PHONY: all deps rtl model-tb layout generated sim crossings flow test unit rtl-test clean
 

@@ -165,8 +165,8 @@ def main():
         "high supply and 85 C. The crossings below cover the rest of the specification's ranges of 1.08 to",
         "1.32 V and -40 to 85 C: each extreme process at the other supply, the skewed processes at the low",
         "supply, and the passives set against the transistors. They run outside CI, on each block's",
-        "shortest testbench, and gate nothing. The converter holds no HBT, so that column only follows the",
-        "transistors.",
+        "shortest testbench and on the forced and shaping testbenches of the whole converter, and gate",
+        "nothing. The converter holds no HBT, so that column only follows the transistors.",
         "",
     ]
     text += table(["Crossing", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors", "HBT"],

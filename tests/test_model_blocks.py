@@ -285,9 +285,9 @@ class AgreementTest(unittest.TestCase):
     def test_stimulus_follows_the_deck(self):
         print("agreement: the model's stimulus changes where the transistor deck's does")
         lines = [line.split() for line in agreement_bench.stimulus().splitlines()]
-        self.assertEqual(lines[1], ["421.875", "-0.9", "1", "0"])
-        self.assertEqual(lines[2], ["422.875", "-0.45", "1", "0"])
-        self.assertEqual(lines[10], ["2422.875", "0.3", "0", "0"])
+        self.assertEqual(lines[1], ["515.625", "-0.9", "1", "0"])
+        self.assertEqual(lines[2], ["516.625", "-0.45", "1", "0"])
+        self.assertEqual(lines[10], ["2516.625", "0.3", "0", "0"])
 
 
 if __name__ == "__main__":
