@@ -66,12 +66,13 @@ sim: rtl layout
 
 # block testbenches at the crossed corners, outside CI
 # Clear the old runs first and write the report even when signoff sim fails, so that a run
-# that crashed or never started shows as a failure rather than as an old figure.
+# that crashed or never started shows as a failure rather than as an old figure. The commit is
+# recorded after the runs, because signoff sim refuses a folder that holds files of others.
 crossings: rtl layout
 	rm -rf build/crossings
+	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 	@mkdir -p build/crossings
 	git rev-parse --short HEAD > build/crossings/commit
-	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 	$(PYTHON) scripts/crossings_report.py --config $(CROSSING_CONFIG) --runs build/crossings $(CROSSING_BENCHES)
 
 # datasheet plots from the model at one signoff run's parameters
