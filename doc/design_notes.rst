@@ -284,6 +284,21 @@ large differential, and with the 32 fF capacitor the core read 1.291, 1.211 and 
 because the integrator settles to a point between the top plates set by the two share switches'
 conductances, which differ with the input's level. Not kept.
 
+**Attempt 7: the DAC's reference gates from vrefp.** Printed at the first DAC step at ff_hot
+(scratch run of the stress testbench, 2026-12-21), ``down8`` moved ``top_p`` from 1.04 V toward
+0.81 V, which kicked the bottom plates of bits 7 and 8 that rest at vrefn to -0.098 V for about
+0.9 ns while their reference inverters' gates sat at vdd, 1.32 V. Every reference gate at vdd
+over a plate at vrefn starts at the limit at ff_hot. With each reference inverter's gate driven
+from buffers that run from vrefp (the vrefn halves' existing buffer moved to vrefp, two more
+inverters for each vrefp half and the residue unit, and wider first NMOS), the worst DAC device
+read 1.200, 1.121 and 1.320 V at tt, ss_cold and ff_hot instead of 1.286, 1.154 and 1.404 V, the
+plain codes at tt stayed 16, 136, 255, 375 and 495, power rose from 13.00 to 13.10 uW and the
+slowest DAC step settled in 2.71 ns at ss_cold. Not kept: it adds 72 devices to the core (86 a
+side instead of 50), which raises the cost of every iteration of every whole-converter
+testbench, and leaves the DAC exactly at the limit at ff_hot while the integrator keeps the row
+missed. The DAC's drivers are rewritten for data-weighted averaging, and their gate level is
+settled there.
+
 **Still open.** At ff_hot the DAC's bit-7 and bit-8 reference inverters (1.404 V, gate to drain at
 the first DAC step) and the delay-tap inverter ``xmd4n``/``xmd4p`` of each integrator switch
 (1.40 V, its input node ``on_d2n`` held only by a starved device and kicked above vdd as the
