@@ -302,7 +302,10 @@ settled there.
 **Still open.** At ff_hot the DAC's bit-7 and bit-8 reference inverters (1.404 V, gate to drain at
 the first DAC step) and the delay-tap inverter ``xmd4n``/``xmd4p`` of each integrator switch
 (1.40 V, its input node ``on_d2n`` held only by a starved device and kicked above vdd as the
-switch's gate boosts) are the worst terms. At tt and ss_cold the clear's start on a large
+switch's gate boosts) are the worst terms, followed by the comparator's latch devices (``xlpn``,
+``xlnn``, ``xsetn``, ``xrstn``, 1.389 V), whose nodes sit above vdd after each clock edge, and the
+delay taps' starved devices (1.38 V). At vdd = 1.32 V every node that leaves the rails for 0.1 ns
+counts. At tt and ss_cold the clear's start on a large
 differential remains the worst. A fix needs the boost plate tied to the lower terminal alone
 whenever the terminals lie far apart, or the boost delayed until they have come together, and
 the delay taps' slow nodes shielded from the boosted gate.
