@@ -41,7 +41,7 @@ xcore vinp vinn vrefp vrefn sample comp_clk
 set num_threads=1
 set xtrtol=7
 save xcore.top_p xcore.top_n xcore.int_p xcore.int_n mark diff
-tran 50p 1110n 0 2n uic
+tran 50p 1360n 0 2n uic
 
 * find both probe marks
 * Each time starts at -1 because a failed meas keeps the value it held before.

@@ -11,6 +11,8 @@ module threshold_search (
 );
 
     localparam int StartTicks = 8;
+    localparam int RestoreTicks = 32;
+    localparam int FirstTick = StartTicks + RestoreTicks;
     localparam int LoadTicks = 12;
     localparam int StepTicks = 4;
     localparam int Steps = 12;
@@ -40,9 +42,15 @@ module threshold_search (
 
         tick <= tick + 1;
         mark <= 1'b0;
-        if (tick >= StartTicks && tick < StartTicks + 2 * PassTicks) begin
-            pass  = (tick - StartTicks) / PassTicks;
-            position = (tick - StartTicks) % PassTicks;
+        // Restore the integrator's common mode from empty first, as the converter's start-up
+        // track does, because g and the offset follow the integrator's common mode.
+        if (tick >= StartTicks && tick < FirstTick) begin
+            level  <= Middle;
+            sample <= 1'b1;
+            share  <= 1'b1;
+        end else if (tick >= FirstTick && tick < FirstTick + 2 * PassTicks) begin
+            pass  = (tick - FirstTick) / PassTicks;
+            position = (tick - FirstTick) % PassTicks;
 
             // load the integrator through the tracking top plates
             if (position < LoadTicks) begin
@@ -86,8 +94,8 @@ module threshold_search (
     // capture each decision as its clock falls, and try the next bit
     always @(posedge clk) begin : capture
         int position;
-        position = (tick - StartTicks) % PassTicks;
-        if (tick >= StartTicks && comp_clk && position > LoadTicks) begin
+        position = (tick - FirstTick) % PassTicks;
+        if (tick >= FirstTick && comp_clk && position > LoadTicks) begin
             if (decision) begin
                 level[trial] <= 1'b0;
             end

@@ -454,6 +454,17 @@ Real-number model
 The model testbench takes every parameter from block runs of the whole core at the run's corner
 and sample, and converts 8192 times in Icarus.
 
+**The model's offset moved a code at ss_cold.** Once the start-up track restored the integrator's
+common mode, the agreement testbench at ss_cold read transistor codes 17, 136, 255, 375 and 494
+against the model's 15, 135, 254, 374 and 493 (CI run of 2026-12-21). The comparator threshold
+search had measured g = 2.46 and an offset of -4.47 mV there, against 3.05 and -0.10 mV at tt.
+Cause: the search loaded the integrator from empty through 12 ticks (94 ns) of share with the
+tracking top plates, which leaves its common mode about 20 mV low at ss_cold, as the converter's
+old six-cycle start-up track did, and g and the offset follow that difference. Fix: the search
+first joins the integrator to the tracking plates for 32 ticks (250 ns). At ss_cold it then
+measured g = 3.05 and -0.14 mV, and the agreement read 0 LSB at ss_cold and tt and 1 LSB at
+ff_hot.
+
 **The model missed 66 dB in four of the nine mismatch draws.** The first run of every corner and
 sample (2026-12-20) gave 64.2, 68.3 and 64.6 dB at tt, 66.7, 70.3 and 66.9 dB at ss_cold and
 63.2, 66.6 and 63.4 dB at ff_hot, and 66.9 dB at ff_hot without mismatch. The third harmonic of
@@ -483,6 +494,18 @@ crossed-corner report). Every run converted and gave its figures. The comparator
 ss_cold_bcs (4.07 ns against 5 ns), the plain line error stayed at 0.5 to 1 LSB, and the noise
 estimate at 61.9 to 66.6 uV. The one row missed there is device stress, at 1.34 to 1.45 V, which
 is open at the locked corners too. No crossing needed a row of its own.
+
+After the forced-mode, start-up and boost changes, ``make crossings`` ran the same testbenches and
+also the forced and shaping testbenches at the six crossings (runs of 2026-12-21 at f38b779, in
+the crossed-corner report). All 36 runs gave their figures. Forced mode answered 6 of 6 at every
+crossing with its common mode within +1.95 to +2.90 mV and its residue within 11 uV, the
+shaping common mode read -2.5 to -4.6 mV (ss_cold_bcs) and the shaping mean 0 to 0.46 LSB, the
+plain line error 0.5 to 1 LSB, the comparator 4.09 ns at ss_cold_bcs and the noise estimate 61.9
+to 66.6 uV. Device stress read 1.31 to 1.44 V. At the high supply with slow or worst-case
+passives (ss_cold_high, ff_hot_wcs) the worst device is the DAC's bit-4 reference inverter
+``xml4rn`` at 1.44 and 1.42 V, which attempt 7 addresses, and elsewhere it is the clear switch as
+at the locked corners. No crossing failed a row that the locked corners meet, so none needed a row
+of its own.
 
 Controller test
 ---------------
