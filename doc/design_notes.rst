@@ -83,6 +83,104 @@ Cause: the differential input was applied from 0 V on, so one input pin was driv
 below ground through 1 kohm while the common mode was still rising, and the switch junctions
 conducted. Fix: the input rises with the common mode, so no pin goes below ground.
 
+**Where a shaping conversion's iterations go.** The time points of the shaping run at tt were
+saved and counted by clock cycle (c6f00cf, 93,186 iterations, 23,462 accepted and 4,489 rejected
+points). A conversion takes about 1,930 accepted points at 3.3 iterations a point. The 22 cycles
+in which the controller switches (0, 6 to 25 and 27) take 1,630 of them, 66 to 88 each, and the
+10 idle cycles take 27 to 30 each, where the 2 ns maximum step alone needs 8. The bench clock's
+pulse puts a breakpoint at each corner of its two edges. After a breakpoint ngspice cuts the step
+to a tenth of the shorter of the last step and the time to the next breakpoint (10 ps at the first
+corner of an edge, 8 ps at the second) and then lets it at most double a step, so the clock
+costs about 20 points in every cycle, a third of the run's points. The pulse also times the
+controller unevenly, because the ``adc_bridge`` sees the clock cross vdd/2 only at the next
+accepted point: 70 ps after the edge begins in most cycles, and 200 ps in about one cycle in seven
+(after idle cycles, where the step from the first corner passed over the second).
+
+**Attempt 1, a clock without pulse breakpoints: not kept.** The pulse in
+``benches/hears_sources.spice`` was replaced by XSPICE's ``square`` oscillator with the same
+100 ps edges and with its levels swapped (``out_low={vdd} out_high=0``), so that it rises at the
+start of each period as the pulse did. Its corners are temporary breakpoints, which the step meets
+without the tenfold cut, and the controller sees every edge 100 ps after it begins. A digital
+clock (``d_osc``) straight into the controller saves more (scratch runs on c6f00cf at tt: shaping
+93,186 to 74,025 and plain 37,713 to 29,739 iterations, same codes), but it needs the clock pin of
+``hears`` to be digital, and the start-up testbench drives that pin with its own pulse. The
+oscillator clock on 6fb9853 gave these counts, where peak, cm and alpha are
+``integrator_peak_mv``, ``integrator_cm_offset_mv`` (``forced_cm_offset_mv`` for forced) and
+``loop_alpha``. Figures not named are unchanged.
+
+========  =======  ==========  ==========  ====================================================
+bench     corner   before      after       figures that moved (before, after)
+========  =======  ==========  ==========  ====================================================
+shaping   tt       93,164      86,418      peak 1.53082, 1.53069 mV; cm -2.9803, -2.9626 mV;
+                                           alpha 0.75678, 0.75692
+shaping   ss_cold  100,056     91,710      peak 1.44226, 1.44212 mV; cm -4.1715, -4.164 mV;
+                                           alpha 0.76817, 0.76434
+shaping   ff_hot   91,512      83,651      line code at -0.9 V 16, 15; codes 4 to 11 reordered,
+                                           mean code 335.5 in both; mean error 0.167, 0.5 LSB;
+                                           peak 1.70084, 1.7007 mV; cm -2.65685, -2.66195 mV;
+                                           alpha 0.75614, 0.75577
+plain     tt       36,911      33,871      none
+plain     ss_cold  39,982      36,316      none
+plain     ff_hot   35,827      32,768      codes 16 136 255 376 495, 15 136 255 375 496 (line
+                                           error 0.75 LSB and offset 0 mV in both)
+forced    tt       44,008      38,348      cm 2.435, 2.439 mV
+forced    ss_cold  46,609      40,528      cm -1.967, -2.006 mV
+forced    ff_hot   43,270      37,574      line code at -0.9 V 16, 15; cm 3.299, 3.300 mV
+========  =======  ==========  ==========  ====================================================
+
+The forced testbench would meet its 42,000 iterations at every corner, with 6 of 6 decisions at
+each as before. The change is not kept because figures move by more than their print rounding and
+the move is no accuracy gain (next entry).
+
+**The figures carry more numerical error than their print rounding.** Shaping at tt was run with
+the digital clock at ``reltol=2e-5`` and ``5e-6`` (c6f00cf, 136,443 and 193,989 iterations). The
+two agree within 3 uV on ``integrator_cm_offset_mv``, 0.14 uV on ``integrator_peak_mv`` and 1e-4
+on ``loop_alpha``, and the testbench at ``reltol=2e-4`` is off them by +27 uV, +0.8 uV and -9e-4,
+with codes 8 and 9 exchanged. At ss_cold (6fb9853, ``reltol=2e-5``) the reference reads -4.17965
+mV, 1.45303 mV and 0.76645: the pulse clock is off by +8 uV, -11 uV and +0.0017, the oscillator
+clock by +16 uV, -11 uV and -0.0021. Plain at ff_hot with ``reltol=5e-6`` gives the codes 15 135
+255 376 496 on both commits, of which the pulse clock's run had 2 and the oscillator clock's 3. Two
+breakpoints added in an idle cycle of shaping conversion 5, which change no waveform, moved
+``integrator_cm_offset_mv`` by 0.1 uV, while every clock variant moved it by 2 to 23 uV. Any change
+of time points therefore moves these figures by more than their print rounding, within an error of
+the testbench that is larger still, so no such move can be shown to be an accuracy gain.
+
+**Attempt 2, slower controller edges: not kept.** The routed controller drives its outputs from
+sg13g2 cells. By the kit's fast Liberty (1.32 V, -40 C, 50 ps input slew), even the weakest
+drivers (``sg13g2_buf_1``, or the Q of ``sg13g2_dfrbp_1``) give 76 ps rise and 62 ps fall from 20%
+to 80% into 27 fF (a 25 fF line estimate and an input inverter), and 19 to 23 ps into the 5 fF or
+less of a DAC control line, which has no line estimate. The bridges' 100 ps ramp has 60 ps from 20%
+to 80%, so slower edges would be allowed only on ``sample``, ``comp_clk``, ``share`` and ``clear``,
+up to about 125 ps, and the DAC lines' real edges are faster than the bridges'. Even 200 ps on
+every line gave 30,126 iterations against 29,739 (plain at tt, digital clock, c6f00cf, same codes),
+because the steps after a control edge follow the circuit's own transitions.
+
+**Attempt 3, the maximum step and other simulator options: not kept.** With the pulse clock an
+8 ns maximum step saved 1% (plain at tt, 37,713 to 37,340, c6f00cf), because the clock's
+breakpoints hold the step down anyway. With the digital clock it saved 4.4% on plain (28,440, same
+codes) and 2.5% on shaping (72,205), but moved ``integrator_cm_offset_mv`` from -3.7531 to
+-3.6671 mV and the common mode of conversion 4 by 0.38 mV, so the 2 ns limit is needed by that
+figure. A 1 ns limit with the oscillator clock took shaping at tt from 86,183 to 89,664 iterations
+(c6f00cf) and left the figures as far from the reference as before (-3.7398 mV, alpha 0.75675),
+so a tighter limit buys nothing. ``maxord=3`` and ``newtrunc`` left plain at tt unchanged to the
+iteration, so this ngspice build does not act on them. ``reltol=4e-4`` took shaping at tt to
+71,463 iterations (oscillator clock, 6fb9853) but moved the codes (one 334, mean error 0.083 to
+0.208 LSB), ``integrator_cm_offset_mv`` by 93 uV and ``loop_alpha`` by 0.003.
+
+**Still open: the shaping testbench needs about 1.8 times its 42,000 iterations.** Without the
+clock's breakpoints a shaping conversion still takes about 1,270 accepted points and 6,200
+iterations (digital clock at tt, c6f00cf). 1,180 of these points lie in the 22 switching cycles,
+half of them in the 0.5 ns after the controller's edges, where the steps follow the comparator's
+regeneration, its clock buffers and the DAC drivers at ``reltol=2e-4``. The best count found is
+74,025 iterations at tt with the digital clock, and 86,418 with the oscillator clock on 6fb9853;
+the settings that go lower (attempt 3) move the figures. 42,000 iterations allow 3,500 a
+conversion, so twelve conversions would need every switching cycle at about half its cost, which
+no testbench or simulator setting found here gives at this accuracy. The row's figures need two
+line conversions, two discarded ones and eight kept ones, while 42,000 iterations hold six
+conversions at 6,200 each. The row is therefore out of reach for this testbench at its accuracy.
+The lowest count found is 74,025 iterations at tt, with a clock that moves the figures within
+their numerical error.
+
 Sampling switch
 ---------------
 
