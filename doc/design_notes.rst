@@ -52,7 +52,7 @@ nodes with no DC path (boost-capacitor plates, stacked devices that are all off)
 badly conditioned. Fix: ``rshunt=1e12`` for every testbench. It draws 0.6 pA from a top plate
 at 0.6 V, 0.2 uV over a 406 ns hold.
 
-**Still open: four whole-converter testbenches take more than 42,000 transient iterations.**
+**Four whole-converter testbenches took more than 42,000 transient iterations.**
 At tt on 2026-12-20 plain took 44,551, forced 46,670 for its two runs, shaping 102,742 and power
 68,162; start-up took 27,806. The attempts that shortened the runs were ``xtrtol=7`` (1.45 times
 faster), fewer DAC driver transistors, a 2 ns maximum step (7% faster) and a start-up testbench
