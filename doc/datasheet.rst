@@ -18,8 +18,8 @@ integrator (``shaping_loop``) are simulated from their extracted layout and the 
 switches and the DAC from their schematics with estimated wire loads. Noise is an estimate from
 ``.noise`` and capacitances measured on the netlist, because ngspice's devices are silent in a
 transient. Unless a row says otherwise, the figures are from ``signoff run
-signoff/hears.toml`` in the continuous-integration run of commit 43ad9a3 on a clean clone,
-2026-12-20. Later commits change only documents, the plots and the plot generator's amplitude steps.
+signoff/hears.toml`` in the continuous-integration run of commit 22bf676 on a clean clone,
+2026-12-21. Later commits change only documents and the plots.
 
 Pins
 ----
@@ -122,31 +122,31 @@ schematics.
      - Limit
      - Source
    * - Model SNDR, -1 dBFS at 39.8 kHz, samples 1 to 3
-     - 68.66, 73.32, 69.25 dB
-     - 69.13, 72.62, 69.66 dB
-     - 68.41, 73.19, 68.93 dB
+     - 69.15, 73.03, 68.96 dB
+     - 69.45, 73.12, 69.89 dB
+     - 68.55, 72.70, 69.31 dB
      - 66 dB min (72 dB stretch)
      - model
    * - Model SNDR, no mismatch
-     - 73.36 dB
+     - 73.61 dB
      -
      -
      -
      - model
    * - Model against transistors, plain codes
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - 1 LSB
      - 1 LSB max
      - model, extracted
    * - Model against transistors, four shaping codes
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - 1 LSB
      - 1 LSB max (project)
      - model, extracted
    * - Model DNL, plain-mode code density
-     - 0.234 LSB
+     - 0.286 LSB
      -
      -
      - 0.5 LSB max (project)
@@ -160,44 +160,50 @@ schematics.
    * - Same, samples 1 to 3
      - 0.5, 0.5, 0.5 LSB
      - 0.5, 0.5, 0.5 LSB
-     - 0, 0.5, 0 LSB
+     - 0, 0, 0 LSB
      - 2 LSB max
      - extracted
    * - Plain-mode offset, samples 1 to 3
-     - 3.8, 18.8, 7.5 mV
-     - 1.9, 15.1, 5.6 mV
-     - 5.6, 22.5, 5.6 mV
+     - 0, 15.0, 3.8 mV
+     - 1.9, 13.2, 1.9 mV
+     - 1.9, 13.1, 5.6 mV
      - 10 mV (stretch, missed)
      - extracted
    * - Forced-mode decisions
      - 6 of 6
-     - 4 of 6
-     - 5 of 6
-     - 6 of 6 (open)
+     - 6 of 6
+     - 6 of 6
+     - 6 of 6
+     - extracted
+   * - Integrator at the forced decision
+     - -0.8 uV
+     - -8.4 uV
+     - -0.6 uV
+     - ±0.125 mV (project)
      - extracted
    * - Shaping-mode mean error at 0.3 V
      - 0.083 LSB
      - 0 LSB
-     - 0.5 LSB
+     - 0.167 LSB
      - 1 LSB max
      - extracted
    * - Integrator peak, shaping
-     - 1.52 mV
-     - 1.56 mV
+     - 1.53 mV
+     - 1.44 mV
      - 1.70 mV
      - 50 mV max
      - extracted
    * - Integrator minus top-plate common mode
-     - -3.76 mV
-     - -12.80 mV
-     - -3.53 mV
-     - ±5 mV (project, open)
+     - -2.98 mV
+     - -4.17 mV
+     - -2.66 mV
+     - ±5 mV (project)
      - extracted
    * - Same, forced mode
-     - -3.07 mV
-     - -10.92 mV
-     - -3.44 mV
-     - ±5 mV (project, open)
+     - +2.44 mV
+     - -1.97 mV
+     - +3.30 mV
+     - ±5 mV (project)
      - extracted
    * - Code shift after power-up
      - 0 LSB
@@ -206,9 +212,9 @@ schematics.
      - 1 LSB max
      - extracted
    * - Comparator delay at 1 mV
-     - 2.20 ns
-     - 4.10 ns
-     - 1.60 ns
+     - 2.28 ns
+     - 4.11 ns
+     - 1.63 ns
      - 5 ns max
      - extracted
    * - In-band noise at 85 C (estimate)
@@ -224,9 +230,9 @@ schematics.
      - 40 uW max
      - extracted
    * - Largest device stress held 0.1 ns
-     - 1.390 V
-     - 1.415 V
-     - 1.428 V
+     - 1.354 V
+     - 1.409 V
+     - 1.404 V
      - 1.32 V max (project, open)
      - extracted
    * - Controller bench failures, unknown outputs after reset
@@ -236,24 +242,24 @@ schematics.
      - 0, 0
      - controller around the model
    * - Controller flow: violations, setup slack, hold slack
-     - 0, 10.55 ns, 0.13 ns
+     - 0, 10.19 ns, 0.14 ns
      -
      -
      - 0, 0 ns min, 0 ns min
      - routed controller, slow and fast
    * - Transient iterations: plain, forced, shaping, start-up, power
-     - 37,713, 42,501, 93,186, 23,809, 32,748
-     - 40,934, 44,417, 99,672, 25,993
-     - 36,786, 41,421, 91,190, 23,237
+     - 36,911, 44,008, 93,164, 23,529, 32,883
+     - 39,982, 46,609, 100,056, 25,713
+     - 35,827, 43,270, 91,512, 23,031
      - 42,000 max each (project)
      - extracted
 
-The model's parameters at tt are: alpha 0.7535, g 3.041, offset -0.26 mV, feedthrough from the top
+The model's parameters at tt are: alpha 0.7535, g 3.055, offset -0.10 mV, feedthrough from the top
 plates into the open integrator 0.18 %, and a balance error under 0.36 mV over ±0.9 V at every
 corner and sample. One DAC unit is 2.1318 fF at tt; the plain testbench and the model's block
 runs draw the same value at every corner and sample, which shows that they share one mismatch
-draw. The flow's slacks are the worst of the slow corner (1.08 V, 125 C: setup 10.55 ns, hold
-0.38 ns) and the fast corner (1.32 V, -40 C: setup 11.67 ns, hold 0.13 ns) with a 5 % derate.
+draw. The flow's slacks are the worst of the slow corner (1.08 V, 125 C: setup 10.19 ns, hold
+0.40 ns) and the fast corner (1.32 V, -40 C: setup 11.43 ns, hold 0.14 ns) with a 5 % derate.
 
 Noise and power
 ---------------
@@ -272,31 +278,30 @@ Plots
 -----
 
 The plots are made by ``make plots`` (``doc/make_plots.py``) from the model parameter file that
-the model testbench wrote at tt without mismatch, and from the noise and power runs. They were
-made from a signoff run of the same design in the working tree, whose parameter file and
-figures are equal to those of the run named above. The model runs take noise seed 1.
+the model testbench wrote at tt without mismatch, and from the noise and power runs, of the
+continuous-integration run named above. The model runs take noise seed 1.
 
 .. image:: model_spectrum.png
 
 The spectrum of 8192 conversions of a -1 dBFS sine at 39.8 kHz shows the first-order shaped
-noise rising above the band. SNDR is 73.1 dB in this run, against 73.36 dB in the model
+noise rising above the band. SNDR is 73.57 dB in this run, against 73.61 dB in the model
 testbench, whose amplitude is rounded to 0.8913 V. A change that small moves the quantization
 pattern, and with it the result, by a few tenths of a dB.
 
 .. image:: model_sndr_frequency.png
 
-SNDR stays between 73.2 and 73.9 dB for tones from 5 to 120 kHz.
+SNDR stays between 73.1 and 73.8 dB for tones from 5 to 120 kHz.
 
 .. image:: model_sndr_amplitude.png
 
-SNDR rises about 6 dB for each 6 dB of input, from 17.2 dB at -60 dBFS to 68.6 dB at -6 dBFS,
-71.5 dB at -3 dBFS and 73.1 dB at -1 dBFS. At 0 dBFS (1.0 V peak) it falls to 41.5 dB: the DAC's
+SNDR rises about 6 dB for each 6 dB of input, from 17.0 dB at -60 dBFS to 68.6 dB at -6 dBFS,
+71.7 dB at -3 dBFS and 73.6 dB at -1 dBFS. At 0 dBFS (1.0 V peak) it falls to 41.5 dB: the DAC's
 top-plate parasitics leave a code range of about ±0.96 V, so a full-scale sine clips. Keep the
 input at -1 dBFS or below.
 
 .. image:: model_code_density.png
 
-A plain-mode ramp of ±1.02 V over 32768 conversions gives at most 0.14 LSB of DNL and 0.13 LSB of
+A plain-mode ramp of ±1.02 V over 32768 conversions gives at most 0.16 LSB of DNL and 0.11 LSB of
 INL.
 
 .. image:: noise_breakdown.png
@@ -314,16 +319,14 @@ Open items
 
 These rows are not met yet and stand in ``signoff/pending`` with their reasons:
 
-- Forced mode decides 4 of 6 at ss_cold and 5 of 6 at ff_hot. The wrong answers are the
-  decisions one LSB above the level of tester code 64 and one LSB below that of code 448, so
-  there forced mode's threshold lies up to 1 LSB closer to mid-scale than the plain-mode line.
-- The integrator's common mode sits 12.8 mV (shaping) and 10.9 mV (forced) below the top plates'
-  at ss_cold, against ±5 mV.
-- Device stress reaches 1.39 to 1.43 V against 1.32 V.
+- Device stress reaches 1.354, 1.409 and 1.404 V at tt, ss_cold and ff_hot against 1.32 V. At tt
+  and ss_cold the worst device is the integrator's clear switch as it closes on the input's
+  differential, and at ff_hot the DAC's reference inverters and the integrator switches' delay
+  taps.
 - The forced and shaping testbenches take more than 42,000 transient iterations.
 
 The DAC and the sampling switches are not drawn, so their wiring is estimated. The flow's
 unrouted-net count finds nets with no wire at all, and a net routed only in part would not be
 counted. The flow's timing uses the routed design's single typical extraction at both corners.
-Crossed corners of process, supply, temperature and passives were run once on an earlier
-design (``doc/crossings.rst``) and were not repeated for this one.
+Crossed corners of process, supply, temperature and passives were run on this design outside
+CI (``doc/crossings.rst``): every row run there that the sign-off corners meet was met there too.

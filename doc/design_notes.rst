@@ -546,6 +546,10 @@ first decision read -3.2 to -4.5 mV over the kept conversions at ss_cold and -3.
 The plain codes at tt became 16, 136, 255, 375 and 495, one code nearer the centre at both ends,
 in 36,819 iterations instead of 37,813.
 
+With the 32 fF boost capacitor of the device-stress attempts, the shaping testbench at ss_cold read
+-4.17 mV for its 0.3 V input, and a copy of it with -0.3 V (run by hand, 2026-12-21) read
+-4.22 mV, so the common mode does not depend on the input's sign.
+
 Real-number model
 -----------------
 

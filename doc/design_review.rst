@@ -237,8 +237,9 @@ names the part of the work that brings it.
        control falls. The -1.2 mV case was the first conversion after start-up. Forced mode now
        leaves a cycle between the two, the start-up track lasts 12 cycles, and plain mode keeps
        the clear closed, so the integrator's common mode is set before shaping starts.
-     - forced and shaping testbenches, project rows ``forced_common_mode`` and
-       ``integrator_common_mode`` at every corner, with inputs of both signs
+     - forced and shaping testbenches, project rows ``forced_common_mode`` (inputs of both
+       signs) and ``integrator_common_mode`` at every corner; a shaping run at -0.3 V, outside
+       CI, in the design notes
    * - 23
      - DAC mismatch sets the model's SNDR. Nominal DAC weights in place of a sample's own take
        tt sample 1 from 68.66 to 74.05 dB and ff_hot sample 1 from 68.41 to 73.01 dB. Nominal

@@ -25,9 +25,8 @@ its wire loads, and `hears` is `hears_core` with `hears_control`.
 ## Results
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner with its plots. The
-figures below are from `signoff run signoff/hears.toml` in the continuous-integration run of commit 43ad9a3 on a
-clean clone, 2026-12-20 (later commits change only documents, the plots and the plot generator's
-amplitude steps). *Extracted* figures
+figures below are from `signoff run signoff/hears.toml` in the continuous-integration run of commit 22bf676 on a
+clean clone, 2026-12-21 (later commits change only documents and the plots). *Extracted* figures
 simulate the comparator and the integrator (`shaping_loop`, 128.5 um by 105.5 um, DRC-clean and
 LVS-matched) from their extracted layout, with the sampling switches and the DAC as schematics
 with estimated wire loads; *model* figures come from the real-number model with parameters from
@@ -37,23 +36,26 @@ to 3.
 
 | figure | tt | ss_cold | ff_hot | limit | from |
 |---|---|---|---|---|---|
-| model SNDR, -1 dBFS at 39.8 kHz, samples 1 to 3 | 68.66, 73.32, 69.25 dB | 69.13, 72.62, 69.66 dB | 68.41, 73.19, 68.93 dB | 66 dB | model |
-| model against transistors, plain and shaping codes | 0, 0 LSB | 1, 1 LSB | 1, 1 LSB | 1 LSB | model, extracted |
+| model SNDR, -1 dBFS at 39.8 kHz, samples 1 to 3 | 69.15, 73.03, 68.96 dB | 69.45, 73.12, 69.89 dB | 68.55, 72.70, 69.31 dB | 66 dB | model |
+| model against transistors, plain and shaping codes | 0, 0 LSB | 0, 0 LSB | 1, 1 LSB | 1 LSB | model, extracted |
 | plain-mode line error, nominal and samples | 0.5 LSB | 0.5 LSB | 0 to 0.75 LSB | 2 LSB | extracted |
-| forced-mode decisions | 6 of 6 | 4 of 6 | 5 of 6 | 6 of 6 (open) | extracted |
-| shaping-mode mean error at 0.3 V | 0.083 LSB | 0 LSB | 0.5 LSB | 1 LSB | extracted |
-| comparator delay at 1 mV | 2.20 ns | 4.10 ns | 1.60 ns | 5 ns | extracted |
+| forced-mode decisions | 6 of 6 | 6 of 6 | 6 of 6 | 6 of 6 | extracted |
+| integrator at the forced decision | -0.8 uV | -8.4 uV | -0.6 uV | ±0.125 mV | extracted |
+| shaping-mode mean error at 0.3 V | 0.083 LSB | 0 LSB | 0.167 LSB | 1 LSB | extracted |
+| integrator minus top-plate common mode, shaping and forced | -2.98, +2.44 mV | -4.17, -1.97 mV | -2.66, +3.30 mV | ±5 mV | extracted |
+| comparator delay at 1 mV | 2.28 ns | 4.11 ns | 1.63 ns | 5 ns | extracted |
 | in-band noise at 85 C (estimate) | 64.1 uV | 61.3 uV | 66.9 uV | 150 uV | extracted |
 | power at 2 MS/s | 13.0 uW | | | 40 uW | extracted |
-| largest device stress | 1.390 V | 1.415 V | 1.428 V | 1.32 V (open) | extracted |
+| largest device stress | 1.354 V | 1.409 V | 1.404 V | 1.32 V (open) | extracted |
 | controller bench, reset test | 0 failures, 0 unknown outputs | | | 0 | model |
-| controller flow, slow and fast with 5% derate | 0 violations, setup 10.55 ns, hold 0.13 ns | | | 0, 0 ns, 0 ns | routed controller |
+| controller flow, slow and fast with 5% derate | 0 violations, setup 10.19 ns, hold 0.14 ns | | | 0, 0 ns, 0 ns | routed controller |
 
-The rows marked open, the integrator's common mode at ss_cold and the transient iteration counts
-of the forced and shaping testbenches are in `signoff/pending` with their reasons, and the design
-notes give the attempts so far. The four planted faults (a DAC bit with the wrong unit count, the
-controller sharing the residue in forced mode, a main-pair finger on the opposite top plate, and
-a mistyped integrator unit) are caught by their rows.
+The row marked open and the transient iteration counts of the forced and shaping testbenches
+are in `signoff/pending` with their reasons, and the design notes give the attempts so far. The
+four planted faults (a DAC bit with the wrong unit count, the controller sharing the residue in
+forced mode, a main-pair finger on the opposite top plate, and a mistyped integrator unit) are
+caught by their rows. The continuous-integration run took 21.3 minutes on 8 cores and 130
+CPU-minutes, which is about 70 minutes on a 2-core machine.
 
 ![shaping_loop layout](doc/shaping_loop.png)
 
@@ -70,7 +72,7 @@ Matplotlib, and `signoff`, the sign-off command that is installed with the machi
     make layout     # draws shaping_loop in Magic into build/layout/shaping_loop.gds
     make flow       # routes the controller through the stock OpenROAD flow into build/flow
     make plots      # the datasheet's plots from the model, after a signoff run (doc/*.png)
-    make crossings  # block testbenches at six crossed corners, outside CI, into doc/crossings.rst
+    make crossings  # block, forced and shaping testbenches at six crossed corners, outside CI, into doc/crossings.rst
 
 Each command first runs `scripts/deps.sh`, which checks the tools and installs what is missing.
 `.ci/run` runs `make test` and `make layout`, then `signoff run` on every configuration in `signoff/`; it
