@@ -449,7 +449,13 @@ int_p and int_n. In plain and forced mode, which cleared every conversion before
 this acted as a static offset of about 0.3 mV at tt. Both modes now decide with the clear closed
 (see the forced-mode entries below), so the release reaches only the decisions of the first
 conversion after a change into shaping mode, about 0.6 mV after g in a conversion that the loop
-then corrects. Symmetric tracks inside ``boosted_switch`` are still the fix and are not drawn yet.
+then corrects. Symmetric tracks inside ``boosted_switch`` are still the fix and are not drawn yet:
+the cell's rows are placed left to right from one device list and its nets take tracks by index,
+so a mirror-symmetric cell is a new drawing rather than a change of tracks. The extracted cell with
+the 32 fF capacitor (2026-12-21) couples int_p (terminal b) and int_n (terminal a) to the clear's
+own nodes by 2.73 and 0.98 fF (``bottom``), 0.98 and 0.14 fF (``inner``), 0.03 and 0.99 fF
+(``outer``), 0.26 and 0.48 fF (``gate_hold``) and 0.02 and 0.23 fF (``inner_b``), which that
+drawing must make equal.
 
 **The extracted core's plain codes lay off the line.** In the full run of 2026-12-20 the codes for
 -0.9, -0.45, 0, 0.45 and 0.9 V at tt were 17, 136, 255, 375 and 495, where the model with the
