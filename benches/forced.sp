@@ -65,10 +65,18 @@ else
     end
     echo "decision_$&k = $&bit"
     let t = start + 17.9*15.625e-9
+    let int_p = -1
+    let int_n = -1
+    let top_p = -1
+    let top_n = -1
     meas tran int_p find v(xadc.xcore.int_p) at=$&t
     meas tran int_n find v(xadc.xcore.int_n) at=$&t
     meas tran top_p find v(xadc.xcore.top_p) at=$&t
     meas tran top_n find v(xadc.xcore.top_n) at=$&t
+    if int_p lt -0.5 or int_n lt -0.5 or top_p lt -0.5 or top_n lt -0.5
+      echo "forced: the nodes of decision $&k were not read"
+      quit 1
+    end
     let offset = 500*(int_p + int_n - top_p - top_n)
     echo "cm_offset_$&k = $&offset"
     let residue = 1000*(int_p - int_n)
@@ -76,6 +84,23 @@ else
     let plates = 1000*(top_p - top_n)
     echo "top_diff_$&k = $&plates"
     let k = k + 1
+  end
+
+  * check that the disturbance landed: the common-mode offset as conversion 1 begins
+  let t = 265.625e-9 + 500e-9 - 0.5*15.625e-9
+  let int_p = -1
+  let int_n = -1
+  let top_p = -1
+  let top_n = -1
+  meas tran int_p find v(xadc.xcore.int_p) at=$&t
+  meas tran int_n find v(xadc.xcore.int_n) at=$&t
+  meas tran top_p find v(xadc.xcore.top_p) at=$&t
+  meas tran top_n find v(xadc.xcore.top_n) at=$&t
+  let disturbed = 500*(int_p + int_n - top_p - top_n)
+  echo "disturbed_cm_offset_mv = $&disturbed"
+  if int_p lt -0.5 or int_n lt -0.5 or top_p lt -0.5 or top_n lt -0.5 or disturbed gt -50
+    echo "forced: the integrator did not start conversion 1 at least 50 mV low"
+    quit 1
   end
 end
 

@@ -31,6 +31,15 @@ def levels(code_low, code_high, codes=TESTER_CODES, inputs=LINE_INPUTS):
     return result
 
 
+def line_codes(values):
+    """The plain run's codes for -0.9 and 0.9 V; a code that was not read (-1) or is not whole fails."""
+    codes = (values["line_code_0"], values["line_code_1"])
+    for code in codes:
+        if not (0 <= code <= 511 and code == int(code)):
+            raise ValueError(f"line code read as {code:g}")
+    return codes
+
+
 def correct_decisions(decisions, expected=EXPECTED):
     """Number of decisions that match; an unread decision (not 0 or 1) fails."""
     if len(decisions) != len(expected):
@@ -56,7 +65,7 @@ def main():
     # plain run for the line
     line_log = simulate("line", prepare(deck, root, header, netlist, {"forced": 0, "tstop": "1233.75n"}), folder)
     line = readings(line_log)
-    code_low, code_high = line["line_code_0"], line["line_code_1"]
+    code_low, code_high = line_codes(line)
     inputs = levels(code_low, code_high)
 
     # forced run at the six levels
@@ -77,6 +86,8 @@ def main():
         print(f"forced_bench: decision {index} at {1000 * inputs[index]:.3f} mV: answered {decisions[index]:g},"
               f" top plates {plates[index]:+.3f} mV, integrator {residues[index]:+.4f} mV,"
               f" common-mode offset {offsets[index]:+.3f} mV")
+    print(f"forced_bench: the integrator starts conversion 1 at {forced['disturbed_cm_offset_mv']:+.1f} mV"
+          " common mode against the top plates")
     print(f"correct_decisions = {correct_decisions(decisions)}")
     print(f"forced_cm_offset_mv = {worst(offsets):.3f}")
     print(f"forced_residue_mv = {worst(residues):.4f}")

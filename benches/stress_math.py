@@ -127,30 +127,48 @@ def parse(text):
     return subcircuits, top
 
 
+def walk(subcircuits, instances, ports, scope=None, prefix="", depth=0):
+    """Every instance below a list of instances, depth first, as its name prefix, the instance, its
+    nets and, where a parameter scope is given, the parameters in scope.
+
+    A net is the port net that a node is tied to, or the node's dotted path otherwise.
+    """
+    if depth > 50:
+        raise ValueError(f"subcircuits nested too deep at {prefix}")
+    for instance in instances:
+        nets = ["0" if node in GROUND else ports.get(node, prefix + node) for node in instance.nodes]
+        yield prefix, instance, nets, scope
+        if instance.cell in MOS or instance.cell not in subcircuits:
+            continue
+        pins, line, body = subcircuits[instance.cell]
+        if len(pins) != len(nets):
+            raise ValueError(f"{prefix}{instance.name} connects {len(nets)} nodes to the {len(pins)} "
+                             f"ports of {instance.cell}")
+        inner = None
+        if scope is not None:
+            inner = dict(scope)
+            inner.update(assignments(line, scope))
+            inner.update(assignments(instance.line, scope))
+        yield from walk(subcircuits, body, dict(zip(pins, nets)), inner, f"{prefix}{instance.name}.", depth + 1)
+
+
+def mos_nets(prefix, instance, nets):
+    """The four nets of a MOS instance, which must have exactly four."""
+    if len(nets) != 4:
+        raise ValueError(f"{prefix}{instance.name} has {len(nets)} nodes, not d g s b")
+    return nets
+
+
 def flatten(text):
     """The MOS devices of a deck, whose first line is its title, and a count of the kit cells left out."""
     subcircuits, top = parse(text)
     devices = []
     left_out = collections.Counter()
-
-    def expand(instances, prefix, ports, depth):
-        if depth > 50:
-            raise ValueError(f"subcircuits nested too deep at {prefix}")
-        for name, nodes, cell, _ in instances:
-            nets = ["0" if node in GROUND else ports.get(node, prefix + node) for node in nodes]
-            if cell in MOS:
-                if len(nets) != 4:
-                    raise ValueError(f"{prefix}{name} has {len(nets)} nodes, not d g s b")
-                devices.append(Device(prefix + name, MOS[cell], *nets))
-            elif cell in subcircuits:
-                pins, _, body = subcircuits[cell]
-                if len(pins) != len(nets):
-                    raise ValueError(f"{prefix}{name} connects {len(nets)} nodes to the {len(pins)} ports of {cell}")
-                expand(body, f"{prefix}{name}.", dict(zip(pins, nets)), depth + 1)
-            else:
-                left_out[cell] += 1
-
-    expand(top, "", {}, 0)
+    for prefix, instance, nets, _ in walk(subcircuits, top, {}):
+        if instance.cell in MOS:
+            devices.append(Device(prefix + instance.name, MOS[instance.cell], *mos_nets(prefix, instance, nets)))
+        elif instance.cell not in subcircuits:
+            left_out[instance.cell] += 1
     if not devices:
         raise ValueError("no sg13_lv_nmos or sg13_lv_pmos in the netlist")
     return devices, left_out
@@ -158,19 +176,8 @@ def flatten(text):
 
 def placements(subcircuits, top, cell):
     """The name prefix of every instance of one subcircuit in a deck, such as xcore.xloop."""
-    found = []
-
-    def walk(instances, prefix, depth):
-        if depth > 50:
-            raise ValueError(f"subcircuits nested too deep at {prefix}")
-        for instance in instances:
-            if instance.cell == cell:
-                found.append(f"{prefix}{instance.name}.")
-            elif instance.cell in subcircuits:
-                walk(subcircuits[instance.cell].body, f"{prefix}{instance.name}.", depth + 1)
-
-    walk(top, "", 0)
-    return found
+    return [f"{prefix}{instance.name}." for prefix, instance, _, _ in walk(subcircuits, top, {})
+            if instance.cell == cell]
 
 
 def quantity(text, scope):
@@ -229,39 +236,26 @@ def cell_parts(subcircuits, cell):
     for pin in pins:
         names["0" if pin in GROUND else pin].add(pin)
 
-    def expand(instances, prefix, ports, scope, depth):
-        if depth > 50:
-            raise ValueError(f"subcircuits nested too deep at {prefix}")
-        for instance in instances:
-            nets = ["0" if node in GROUND else ports.get(node, prefix + node) for node in instance.nodes]
-            for node, net in zip(instance.nodes, nets):
-                names[net].add(node if node in GROUND else prefix + node)
-            if instance.cell in MOS:
-                if len(nets) != 4:
-                    raise ValueError(f"{prefix}{instance.name} has {len(nets)} nodes, not d g s b")
-                values = assignments(instance.line, scope)
-                if "w" not in values or "l" not in values:
-                    raise ValueError(f"{prefix}{instance.name} has no w or no l")
-                fingers = values.get("ng", 1.0)
-                if fingers < 1 or fingers != round(fingers) or values["w"] <= 0 or values["l"] <= 0:
-                    raise ValueError(f"{prefix}{instance.name} has w {values['w']:g}, l {values['l']:g}, "
-                                     f"ng {fingers:g}")
-                parts.append(Part(prefix + instance.name, MOS[instance.cell], *nets,
-                                  values["w"], values["l"], int(fingers)))
-            elif instance.cell in subcircuits:
-                inner_pins, inner_line, inner_body = subcircuits[instance.cell]
-                if len(inner_pins) != len(nets):
-                    raise ValueError(f"{prefix}{instance.name} connects {len(nets)} nodes to the "
-                                     f"{len(inner_pins)} ports of {instance.cell}")
-                inner = dict(scope)
-                inner.update(assignments(inner_line, scope))
-                inner.update(assignments(instance.line, scope))
-                path = f"{prefix}{instance.name}."
+    ports = {pin: "0" if pin in GROUND else pin for pin in pins}
+    for prefix, instance, nets, scope in walk(subcircuits, body, ports, assignments(line, {})):
+        for node, net in zip(instance.nodes, nets):
+            names[net].add(node if node in GROUND else prefix + node)
+        if instance.cell in MOS:
+            nets = mos_nets(prefix, instance, nets)
+            values = assignments(instance.line, scope)
+            if "w" not in values or "l" not in values:
+                raise ValueError(f"{prefix}{instance.name} has no w or no l")
+            fingers = values.get("ng", 1.0)
+            if fingers < 1 or fingers != round(fingers) or values["w"] <= 0 or values["l"] <= 0:
+                raise ValueError(f"{prefix}{instance.name} has w {values['w']:g}, l {values['l']:g}, "
+                                 f"ng {fingers:g}")
+            parts.append(Part(prefix + instance.name, MOS[instance.cell], *nets,
+                              values["w"], values["l"], int(fingers)))
+        elif instance.cell in subcircuits:
+            inner_pins = subcircuits[instance.cell].pins
+            if len(inner_pins) == len(nets):
                 for pin, net in zip(inner_pins, nets):
-                    names[net].add(path + pin)
-                expand(inner_body, path, dict(zip(inner_pins, nets)), inner, depth + 1)
-
-    expand(body, "", {pin: "0" if pin in GROUND else pin for pin in pins}, assignments(line, {}), 0)
+                    names[net].add(f"{prefix}{instance.name}.{pin}")
     return parts, dict(names)
 
 

@@ -14,7 +14,7 @@ xmco_n clear_on clear_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; same as sha
 xmco_p clear_on clear_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; same as share buffer
 
 * connect top plates to the integrator
-xshare_p int_p top_p share_on share_off_p vdd vss boosted_switch wsw=0.5u   ; narrow, each share already takes about 1 mV of common mode at ss_cold
+xshare_p int_p top_p share_on share_off_p vdd vss boosted_switch wsw=0.5u   ; narrow, a wider switch takes more common-mode charge from the integrator each share
 xshare_n int_n top_n share_on share_off_n vdd vss boosted_switch wsw=0.5u   ; matches xshare_p
 
 * cancel share injection on the integrator side
@@ -23,7 +23,7 @@ xmdum_p int_p share_off_p int_p vss sg13_lv_nmos w=0.25u l=0.13u ng=1   ; half o
 xmdum_n int_n share_off_n int_n vss sg13_lv_nmos w=0.25u l=0.13u ng=1   ; half of the 0.5 um share switch
 
 * equalize the integrator
-xclear int_n int_p clear_on clear_off vdd vss boosted_switch wsw=0.5u   ; about 8 ns at ss_cold on the extracted core, forced mode gives it 8 cycles
+xclear int_n int_p clear_on clear_off vdd vss boosted_switch wsw=0.5u   ; time constant about 11 ns at ss_cold on the extracted core, forced mode gives it 8 cycles
 
 * integrate on 3.3 pF a side
 xcint_p1 int_p vss cap_cmim w=23.4u l=23.4u   ; 825 fF unit, four a side for a common-centroid array
@@ -43,7 +43,7 @@ xcint_n4 int_n vss cap_cmim w=23.4u l=23.4u   ; 825 fF unit
 xmsw b gate a vss sg13_lv_nmos w={wsw} l=0.13u ng=1   ; width set per instance
 
 * store the boost
-xcboost top bottom cap_cmim w=4.6u l=4.6u   ; 32 fF, boost about 0.85 vdd on the extracted gate, 48 fF overstressed xmzp and the clear
+xcboost top bottom cap_cmim w=4.6u l=4.6u   ; 32 fF, boost 0.78 vdd on the extracted gate, 48 fF overstressed xmzp and the clear
 
 * tie the bottom plate to both terminals
 xmban1 bottom inner stack_a vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; minimum, the stack cuts hold leakage into the grounded plate

@@ -366,8 +366,10 @@ to 1.533 V and the clear at ff_hot from 1.565 to 1.517 V, but left ``xmzp`` at 1
 and the tt run stopped with timestep too small. The schematic reads higher than the extracted core
 throughout, so the change was not carried into the layout. Not kept.
 
-**Attempt 5: a 32 fF boost capacitor.** The boost falls from about 0.89 to 0.84 of vdd on the
-extracted gate. The core read 1.354, 1.409 and 1.404 V at tt, ss_cold and ff_hot, with the DAC's
+**Attempt 5: a 32 fF boost capacitor.** The boost on the extracted gate falls to 0.78 of vdd
+(0.94, 0.84 and 1.03 V at tt, ss_cold and ff_hot during a shaping share, stress testbench of the
+clean-clone CI of 22bf676), and the clear's time constant at ss_cold rises from about 8.3 ns to
+about 11 ns. The core read 1.354, 1.409 and 1.404 V at tt, ss_cold and ff_hot, with the DAC's
 drivers now the worst at ff_hot and the gate-to-well term of ``xmzp`` out of the ten worst there.
 At ss_cold, where the switches are weakest, forced mode still answered 6 of 6 with a common-mode
 offset of -2.0 mV and 8 uV on the integrator, and the shaping common mode read -4.2 mV with
@@ -523,7 +525,12 @@ forced decision. The forced testbench then gave 6 of 6 decisions at every corner
 integrator within 4 uV, and common-mode offsets of +0.4 to +1.7 mV at ss_cold, +2.2 to +2.3 mV
 at tt and +3.0 to +3.2 mV at ff_hot, for inputs of both signs and for the conversion that starts
 100 mV low (extracted core, 2026-12-21). The testbench's disturbance moved to cycle 24, after
-the first forced decision, because it fell on the new decision.
+the first forced decision, because it fell on the new decision. Nothing showed that it still
+landed, and a node that a ``meas`` did not find would have kept an earlier value, so the
+testbench now starts every node reading at -1 and refuses a run with one unread, prints the
+common-mode offset as conversion 1 begins (-86.8 mV at tt and -94.7 mV at ss_cold) and refuses a
+run where it is not at least 50 mV low. A copy with the disturbance set to zero was refused
+(+1.6 mV).
 
 At ff_hot the top plates read -5.82 and +1.68 mV at the decisions around code 64, -5.63 and
 +1.88 mV around code 256 and -5.44 and +2.07 mV around code 448, so the forced threshold sits

@@ -43,6 +43,19 @@ class Levels(unittest.TestCase):
             forced_bench.levels(486, 25)
 
 
+    def test_line_codes_read(self):
+        print("forced_bench: line codes 17 and 494 are taken in their order")
+        self.assertEqual(forced_bench.line_codes({"line_code_0": 17.0, "line_code_1": 494.0}), (17.0, 494.0))
+
+    def test_unread_or_garbled_line_code_fails(self):
+        print("forced_bench: an unread (-1), fractional, out-of-range or missing line code fails")
+        for bad in (-1.0, 16.5, 512.0):
+            with self.assertRaises(ValueError):
+                forced_bench.line_codes({"line_code_0": bad, "line_code_1": 494.0})
+        with self.assertRaises(KeyError):
+            forced_bench.line_codes({"line_code_0": 17.0})
+
+
 class Scoring(unittest.TestCase):
     def test_all_correct(self):
         print("forced_bench: six right decisions")

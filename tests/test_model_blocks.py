@@ -224,22 +224,21 @@ class SearchProbeTest(unittest.TestCase):
         self.assertAlmostEqual(gain, 3.04094, places=4)
         self.assertAlmostEqual(offset, -0.2636e-3, delta=0.2e-6)
 
-    def test_missing_second_probe_fails(self):
-        print("model blocks: a threshold log without its second probe time is refused")
-        values = self.search_log("threshold_search_second_probe_missing.log")
-        self.assertIn("search_top_2", values)
+    def assert_refused(self, values):
         with self.assertRaises(ValueError):
             model_blocks.search_probes(values)
         with self.assertRaises(ValueError):
             model_blocks.comparator_line(values)
 
+    def test_missing_second_probe_fails(self):
+        print("model blocks: a threshold log without its second probe time is refused")
+        values = self.search_log("threshold_search_second_probe_missing.log")
+        self.assertIn("search_top_2", values)
+        self.assert_refused(values)
+
     def test_probes_out_of_order_fail(self):
         print("model blocks: a threshold log whose second probe comes first is refused")
-        values = self.search_log("threshold_search_probes_reversed.log")
-        with self.assertRaises(ValueError):
-            model_blocks.search_probes(values)
-        with self.assertRaises(ValueError):
-            model_blocks.comparator_line(values)
+        self.assert_refused(self.search_log("threshold_search_probes_reversed.log"))
 
     def test_reused_or_garbled_probe_fails(self):
         print("model blocks: a second probe equal to the first, or nan, is refused")
