@@ -92,7 +92,11 @@ integrator in cycles 1 to 5, so you should discard it in shaping mode.
 
 **Plain mode** (``plain`` high) holds the integrator cleared from one conversion to the next
 (from cycle 1 in the first plain conversion). Use it for code-density tests of the DAC and
-comparator alone.
+comparator alone. Plain mode keeps the comparator's whole offset. Shaping mode keeps about
+1/(1 + g) of it, a quarter (g, about 3, is the integrator's weight at the comparator), so on a
+part with offset the shaping-mode codes lie off the plain-mode line by about three quarters of
+the plain-mode offset. A plain-mode line therefore does not correct shaping-mode codes for
+offset.
 
 **Forced mode** (``force`` high, whatever ``plain`` is) is for the production tester. The
 sampling switches track until cycle 12, the integrator is connected to the tracking top plates in
@@ -181,7 +185,7 @@ schematics.
      - -0.6 uV
      - ±0.125 mV (project)
      - extracted
-   * - Shaping-mode mean error at 0.3 V
+   * - Shaping-mode mean error at 0.3 V, no mismatch
      - 0.083 LSB
      - 0 LSB
      - 0.167 LSB
@@ -253,6 +257,10 @@ schematics.
      - 35,827, 43,270, 91,512, 23,031
      - 42,000 max each (project)
      - extracted
+
+With a mismatch sample, the shaping-mode mean misses the plain-mode line by about three quarters
+of that sample's plain-mode offset, which fails the 1 LSB limit once that offset passes about
+5 mV.
 
 The model's parameters at tt are: alpha 0.7535, g 3.055, offset -0.10 mV, feedthrough from the top
 plates into the open integrator 0.18 %, and a balance error under 0.36 mV over ±0.9 V at every

@@ -196,8 +196,9 @@ since the first cut, the pending list, the forced testbench at ss_cold with the 
 differential printed, and model runs with parameter sets exchanged between mismatch samples.
 Cases 21 to 25 and 31 come from that reading. Cases 26 to 30 come from one reviewer who had no
 part in the design and worked from the specification, the updated plan and the design by hand,
-and two of them were confirmed by small runs. Where the fix is still to be built, the last column
-names the part of the work that brings it.
+and two of them were confirmed by small runs. Case 32 comes from a later transistor simulation
+of the whole converter with the kit's fixed-seed mismatch draw. Where the fix is still to be
+built, the last column names the part of the work that brings it.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +321,9 @@ names the part of the work that brings it.
        at tt and ff_hot, outside CI, is compared with the model.
      - a transistor sine target at tt and ff_hot, planned with data-weighted averaging on the
        DAC
+   * - 32
+     - With comparator offset, shaping codes lie off the plain-mode line by about three quarters
+       of the plain-mode offset.
+     - costs margin
+     - Documented: a plain-mode line does not correct shaping codes.
+     - none; the shaping testbench has no mismatch samples

@@ -41,7 +41,7 @@ to 3.
 | plain-mode line error, nominal and samples | 0.5 LSB | 0.5 LSB | 0 to 0.75 LSB | 2 LSB | extracted |
 | forced-mode decisions | 6 of 6 | 6 of 6 | 6 of 6 | 6 of 6 | extracted |
 | integrator at the forced decision | -0.8 uV | -8.4 uV | -0.6 uV | ±0.125 mV | extracted |
-| shaping-mode mean error at 0.3 V | 0.083 LSB | 0 LSB | 0.167 LSB | 1 LSB | extracted |
+| shaping-mode mean error at 0.3 V, no mismatch | 0.083 LSB | 0 LSB | 0.167 LSB | 1 LSB | extracted |
 | integrator minus top-plate common mode, shaping and forced | -2.98, +2.44 mV | -4.17, -1.97 mV | -2.66, +3.30 mV | ±5 mV | extracted |
 | comparator delay at 1 mV | 2.28 ns | 4.11 ns | 1.63 ns | 5 ns | extracted |
 | in-band noise at 85 C (estimate) | 64.1 uV | 61.3 uV | 66.9 uV | 150 uV | extracted |
